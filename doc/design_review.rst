@@ -1,0 +1,175 @@
+Design review
+=============
+
+The plan for the TIA and the temperature monitor went through one round of design review, held before any design work. The reviewers had no part in the plan and got only the requirements and the plan. They worked concrete cases with the kit's models in ngspice and found nine faults. The numbers in the first table are theirs, from the Design review of the architecture. Parts of the plan are named by section of the Mictra architecture.
+
+So far the project holds its skeleton and two layout cells with their schematics, the PMOS input pair ``tia_pair`` and the rppd resistor array ``tia_rnet``. Only finding 9 is partly covered by them. Every other covering test or run is not built yet, and the table names the part of the plan that brings it.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
+     - high
+     - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
+     - Not built yet. The loop and ac benches at the binding corners (section Benches and figures) and the Miller capacitor fault (section Faults).
+   * - 2
+     - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
+     - high
+     - Each row's floor is computed per corner before optimising. A row whose floor is past its limit becomes a second objective and is reported out of reach. Any other infeasibility stops with an error that names row and corner. Differential evolution is capped by generations, and the noise fault's miss is listed for ``tia-rf47k`` alone.
+     - Not built yet. ``make test`` sizes both chips (section Data flow), and the ``-D chip=rf47k`` sign-off run reports the noise row and the fault miss (sections The sizing problem and Faults).
+   * - 3
+     - At ss_rbcs with the gold load the pair gives 14.9 nV/rtHz at 10 kHz and a 40/10 um NMOS mirror 8 nV. That is 16.9 nV in all against a 16.2 nV allowance, so the input noise is 0.612 pA/rtHz.
+     - medium
+     - Noise is budgeted device by device from the tables' thermal and flicker densities (pair 13 nV, mirror 4 nV or less). The mirror runs in strong inversion with long L, or with rppd source degeneration.
+     - Not built yet. The noise bench at the binding corners (section Benches and figures) and the factor-of-2 comparison of predicted and simulated figures (section The sizing problem).
+   * - 4
+     - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
+     - medium
+     - The current is budgeted at res_bcs, 60 C and 3.6 V with the start-up branch included, which gives about 47 uA typical. That case joins the crossings for the supply and noise rows.
+     - Not built yet. The supply bench at the binding corners (section Benches and figures) and the crossings run (section Corners). That section still names only the shortest bench, which case 2 below widens.
+   * - 5
+     - With a 25 mV VGS step, linear interpolation is 5 to 6.6 % off in ID and gm in weak inversion, 2.7 % at the pair's point and 14 % between L = 5 and 10 um. The planned 1 % table test fails off the grid.
+     - medium
+     - A 10 mV VGS step, interpolation of log(ID) and log(L), lookups on the branch above the gm/ID peak, and test points off the grid (L = 1.25 and 7.5 um).
+     - Not built yet. The table test against a direct ngspice operating point, both devices at three bias points (section gm/ID tables).
+   * - 6
+     - The TIA's input impedance (near 4 kOhm and inductive at 1 MHz) makes Zt depend on the load. With Cf, abs(Zt)/Rf at 1 MHz is 0.82 with gold and 0.99 with Pt-black, so a closed-loop model meets 5 % on one load at most.
+     - medium
+     - The Verilog-A model is the open-loop op-amp with Rf and Cf as elements from vin to fb, fitted from the loop bench.
+     - Not built yet. The test of the compiled model's AC gain against the transistor netlist, within 5 % with phase compared, 100 Hz to 1 MHz with each load (section Views).
+   * - 7
+     - A 1:4 npn patch that both schematic and layout follow gives a 1:4 layout that matches a 1:4 schematic, and the slope prediction follows too. A generator that refuses ratio 4 only crashes.
+     - medium
+     - Layout faults (npn 1:4, the open compensation net) touch only the drawing. The npn fault draws four Q2 units as dummies in a whole, DRC-clean array. Circuit faults change the sizing output after optimisation.
+     - Not built yet. The faults check of the TIA and temperature monitor sign-off runs (section Faults).
+   * - 8
+     - On a fresh checkout there are no sign-off values when the views are built, and a run empties its folder first. A datasheet built from them fails before the run or lags one run behind, and a time stamp in it differs on every run.
+     - medium
+     - Views held by ``[[rebuilt]]`` come only from inputs that exist before the run. Signed-off figures are rendered after the run from its report, outside ``[[rebuilt]]``, and name the configuration and variant.
+     - Not built yet. The ``[[rebuilt]]`` check of the TIA sign-off runs in CI from an empty HOME (sections Views and CI and run time).
+   * - 9
+     - The kit's ntap1 and ptap1 cells draw Metal1 over the whole tap, so a closed guard ring is a Metal1 loop. All five pair nets cross the ring, and a Metal1 drop shorts to vdd or vss. The cmim plates sit on Metal5 and TopMetal1, above the router's Metal3.
+     - medium
+     - Horizontal tracks on Metal2, vertical drops on Metal3, and Metal1 only inside a row under a via stack. Rails and rings are blockages, and the pin model reaches TopMetal1 through via stacks.
+     - Partly. ``tia_pair`` keeps Metal1 inside its row and takes every net across the n-tap ring on Metal2, and a pytest test reads the drawn pair's GDS back. The router's own test and the via stacks to the cmim come with the channel router (section Layout), not built yet.
+
+Cases from a second review
+--------------------------
+
+A second review read the plan and the specification and simulated nothing. It raised four cases, and we worked each one from the architecture's budgets, the gold law and the kit's corner libraries. Our figures below come from that calculation and were not simulated either. The op-amp is taken as a single pole with GBW = gm1 / (2 pi Cc), and Cf sits across Rf. All four cases hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 7 29 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No TIA bench checks that the self-biased loop starts. Every bench starts from a DC operating point, which can find the conducting state of the beta multiplier even when the start-up branch fails. The temperature monitor has a start-up bench and the TIA has none.
+     - high
+     - A TIA transient bench ramps vdd from 0 V with every node at 0, slowly enough that coupling through device capacitance cannot start the loop. It runs at every corner, at 0 and 60 C and 3.0 V, and fails unless the supply current and v(out) reach their operating-point values.
+     - Not built yet. The row ``startup`` of our own in the TIA sign-off configuration holds it, and stays on the pending list until the bench exists (section Benches and figures).
+   * - 2
+     - The crossings run only the shortest bench, which can't see bandwidth, stability or noise. A design at the GBW floor at ff_rwcs loses GBW to the larger Cc of cap_wcs, and at mos_ss with res_wcs and cap_wcs its gold bandwidth falls below the 1 MHz row.
+     - medium
+     - The ac, loop, noise and supply benches run at every crossing, each figure held to its limit. The sizing evaluates bandwidth with Cc and Cf at cap_wcs.
+     - Not built yet. The crossings run (section Corners) and the sizing's constraints (section The sizing problem).
+   * - 3
+     - The Zt error figure is signed, and its row has only a maximum of 2 %. Finite loop gain makes abs(Zt) smaller than Rf, so 90 kOhm at Rf = 100 kOhm prints -10 and passes. The monitor's slope error has only a maximum too, and the plan leaves its sign open.
+     - medium
+     - Both figures become absolute values, ``100*abs(abs(Zt)/Rf - 1)`` for Zt and likewise for the slope. The limits stay as they are.
+     - Not built yet. A test of the ac bench with a low-gain stand-in for ``tia`` must print 10, and the ptat bench gets the same test with a slope 10 % low (sections Benches and figures and The temperature monitor).
+   * - 4
+     - Nothing sizes or tests the output stage for the 40 mV drive. At 1 MHz with the gold load the output's peak current can exceed the standing current that the sizing gives the second stage, and the PMOS current-source load can source no more than that, so the output clips.
+     - medium
+     - A sizing constraint puts the second stage's standing current at res_wcs above the peak current for 40 mV at 1 MHz with the gold load, and the tail current above Cc times the slew rate. A transient bench compares the output's fundamental with the AC result at each corner.
+     - Not built yet. The sizing's constraints (section The sizing problem) and the row ``drive_au`` of our own in the TIA sign-off configuration, which stays on the pending list until its transient bench exists (section Benches and figures).
+
+Case 2 in numbers
+~~~~~~~~~~~~~~~~~
+
+The pair's gm is taken to follow the bias, which is 9 % lower at res_wcs (rppd at 286 instead of 260 Ohm/sq) and does not move with the MOS corner. The kit's cap_wcs corner scales the cmim capacitance by 1.1. The feedback factor uses the gold law at 1 MHz (6.08 kOhm at -6 degrees), and the bandwidth is the -3 dB point of Zt against its value at 10 kHz, with the law taken over frequency and Cin left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - gm (uS)
+     - Cc (pF)
+     - GBW (MHz)
+     - Rf (kOhm)
+     - Cf (pF)
+     - Gold feedback factor
+     - Cf pole (MHz)
+     - Gold bandwidth (MHz)
+   * - tt
+     - 250
+     - 1.6
+     - 24.9
+     - 100
+     - 0.30
+     - 0.057
+     - 5.3
+     - 1.21
+   * - ff_rwcs
+     - 225
+     - 1.6
+     - 22.4
+     - 110
+     - 0.30
+     - 0.052
+     - 4.8
+     - 1.03
+   * - mos_ss, res_wcs, cap_wcs
+     - 225
+     - 1.76
+     - 20.3
+     - 110
+     - 0.33
+     - 0.052
+     - 4.4
+     - 0.94
+
+Adding 0.6 pF of Cin raises each bandwidth by about 0.01 MHz. A gold bandwidth of 1 MHz at the last case needs a GBW of 22.1 MHz with Cc at cap_wcs, which is 24.3 MHz with typical Cc.
+
+Cases 3 and 4 in numbers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With loop gain T at 10 kHz, the Zt error is close to -1/T, so the 2 % row needs T of at least 50 there, and the signed figure never tests it.
+
+For case 4 the drive is 40 mV peak across the gold load at 1 MHz, and the output carries the capacitive current of the 2 pF load, Cc and Cf in quadrature with the current in Rf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Electrode current, 40 mV / 6.08 kOhm
+     - 6.6 uA
+   * - abs(Zt) at 1 MHz, gold load
+     - 78 kOhm
+   * - Output swing
+     - 0.51 V peak
+   * - Current into 3.9 pF (load, Cc, Cf)
+     - 12.6 uA
+   * - Current in Rf
+     - 5.1 uA
+   * - Peak output current
+     - 13.6 uA
+   * - Tail current for the slew rate of 3.2 V/us with Cc
+     - 5.2 uA
+
+The pair's tail of 25 uA (gm 250 uS at gm/ID 20 on each side) covers its slew rate, so the second stage is what binds. A second pole at twice the Pt-black crossover (about 20 MHz) with about 2.4 pF on ``out`` needs gm2 near 0.3 mS. At gm/ID of 20 to 24 that is 15 to 12 uA, which the optimiser can pick because it minimises the supply current.

@@ -1,0 +1,5 @@
+import sys
+
+from mictra.cli import main
+
+sys.exit(main())

@@ -1,0 +1,110 @@
+"""Reader for a chip's spec file and its size record.
+
+The layout generators and the schematic templates read the chip through this module only.
+Every field is checked for presence, type and range, and any fault stops the reader with a
+message naming the field, so a garbled record never reaches a drawing.
+"""
+
+import math
+import tomllib
+from pathlib import Path
+
+from mictra import KIT
+
+GRID_UM = 0.005
+
+# field: (type, least, greatest)
+FIELDS = {
+    "chip": (str, None, None),
+    "kit": (str, None, None),
+    "rf_ohm": (float, 1e3, 1e7),
+    "vdd": (float, 1.0, 3.6),
+    "vref": (float, 0.1, 3.5),
+    "load_pf": (float, 0.0, 100.0),
+    "size.pair.width_um": (float, 1.0, 2000.0),
+    "size.pair.length_um": (float, 0.4, 10.0),
+    "size.pair.fingers": (int, 1, 64),
+    "size.rnet.segment_width_um": (float, 0.5, 10.0),
+    "size.rnet.segment_length_um": (float, 0.5, 200.0),
+    "size.rnet.order": (str, None, None),
+}
+
+
+class RecordError(ValueError):
+    pass
+
+
+def _lookup(data, dotted):
+    node = data
+    for key in dotted.split("."):
+        if not isinstance(node, dict) or key not in node:
+            raise RecordError(f"missing field '{dotted}'")
+        node = node[key]
+    return node
+
+
+def _check_field(data, dotted, kind, least, greatest):
+    value = _lookup(data, dotted)
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise RecordError(f"field '{dotted}' must be {kind.__name__}, not {value!r}")
+    if kind is float and not math.isfinite(value):
+        raise RecordError(f"field '{dotted}' is not a finite number: {value!r}")
+    if least is not None and value < least:
+        raise RecordError(f"field '{dotted}' = {value} is below {least}")
+    if greatest is not None and value > greatest:
+        raise RecordError(f"field '{dotted}' = {value} is above {greatest}")
+    return value
+
+
+def _on_grid(value_um):
+    return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
+
+
+def check(data):
+    """Return the record as a flat dict of checked fields with derived sizes added."""
+    if not isinstance(data, dict):
+        raise RecordError("spec file holds no table")
+    record = {dotted: _check_field(data, dotted, *rule) for dotted, rule in FIELDS.items()}
+
+    if record["kit"] != KIT:
+        raise RecordError(f"field 'kit' = '{record['kit']}': only {KIT} is supported")
+    if not record["vref"] < record["vdd"]:
+        raise RecordError("field 'vref' must lie below 'vdd'")
+
+    # pair: two units a side, drawn A B B A
+    unit_um = record["size.pair.width_um"] / 2
+    finger_um = unit_um / record["size.pair.fingers"]
+    if finger_um < 0.3 or not _on_grid(finger_um):
+        raise RecordError(
+            f"field 'size.pair.fingers': finger width {finger_um:.4f} um is under 0.3 um or off the 5 nm grid")
+    record["pair.unit_width_um"] = unit_um
+    record["pair.finger_width_um"] = finger_um
+
+    # resistor order: R for Rf, B for Rbias
+    order = record["size.rnet.order"]
+    if not order or set(order) - {"R", "B"}:
+        raise RecordError(f"field 'size.rnet.order' = '{order}' must hold only R and B")
+    if order.count("R") < 1 or order.count("B") < 1:
+        raise RecordError("field 'size.rnet.order' needs at least one R and one B segment")
+    for name in ("size.rnet.segment_width_um", "size.rnet.segment_length_um"):
+        if not _on_grid(record[name]):
+            raise RecordError(f"field '{name}' = {record[name]} is off the 5 nm grid")
+    return record
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_bytes()
+    except OSError as error:
+        raise RecordError(f"spec file {path}: {error.strerror}") from error
+    try:
+        data = tomllib.loads(text.decode("utf-8"))
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"spec file {path} is not valid TOML: {error}") from error
+    try:
+        return check(data)
+    except RecordError as error:
+        raise RecordError(f"spec file {path}: {error}") from error

@@ -1,0 +1,50 @@
+# Mictra
+
+Mictra sizes, draws and signs off the electrode front end of a microelectrode-array chip on
+IHP SG13G2. A chip is described by a spec file in `specs/`, and the tool turns it into sized
+netlists, layouts drawn from the kit's PCells, and a sign-off run. The central block is a
+resistive-feedback TIA around a two-stage Miller op-amp. Beside it sits a PTAT temperature
+monitor built on npn13G2.
+
+So far two cells of the TIA are drawn and signed off for DRC, LVS and extraction.
+
+| cell | what it is | ports |
+|---|---|---|
+| `tia_pair` | PMOS input pair (sg13_hv_pmos), drawn A B B A with a dummy at each end, in one n-well inside a closed n-tap guard ring | gate_a, gate_b, drain_a, drain_b, tail, vdd |
+| `tia_rnet` | Rf and the bias resistor as interleaved rppd segments with a dummy at each end, in a closed p-tap guard ring | vin, fb, bias, vss |
+
+Both are drawn from the size record in the chip's spec file (`specs/rf100k.toml`, section
+`size`), which the sizing tool will write once it exists. Everything that is not built or not
+met yet is listed in `signoff/pending`.
+
+## Use
+
+    make          # schematics and layouts of the default chip into build/rf100k/
+    make test     # the same, then pytest and the sign-off run
+
+`make CHIP=name` picks another spec file. `make cells` draws only the GDS files. The Python
+package installs with `pip install -e '.[test]'` into `.venv`, which `make` uses; `.ci/run`
+does the whole set-up from nothing and then calls `make test`.
+
+## Tools it needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (`signoff run signoff/tia.toml`). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list |
+| KLayout 0.30 | layouts, from the kit's SG13_dev PCells (`KLAYOUT_PATH` at the kit's KLayout folder) |
+| ngspice 45 | simulation, with the kit's `.spiceinit` and `PDK=ihp-sg13g2` |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| OpenVAF | the Verilog-A views, installed as OpenVAF-reloaded (`openvaf`) |
+| IHP SG13G2 | the process kit under `$PDK_ROOT` |
+
+## Layout
+
+```
+mictra/      Python package: spec-file reader, netlists, GDS read-back
+layout/      KLayout generators and the channel router
+templates/   jinja2 netlists
+specs/       one spec file per chip
+signoff/     sign-off configuration, locked limits, pending list
+tests/       pytest; cases/ holds our own inputs, fixtures/ files from elsewhere
+doc/         design notes and the design review table
+```
