@@ -64,7 +64,7 @@ class Drawing:
             db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def pcell(self, name, params, x, y):
-        """Place a kit PCell with its origin at (x, y) and return its box in um."""
+        """Place a kit PCell with its origin at (x, y) and return its cell."""
         key = (name, tuple(sorted(params.items())))
         if key not in self._pcells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
@@ -73,7 +73,12 @@ class Drawing:
             self._pcells[key] = cell
         cell = self._pcells[key]
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-        return cell.dbbox().moved(db.DVector(x, y))
+        return cell
+
+    def boxes(self, cell, name, x=0.0, y=0.0):
+        """Boxes of one layer in a cell, moved by (x, y) and sorted from left to right."""
+        shapes = cell.shapes(self.layer(name)).each()
+        return sorted((shape.dbbox().moved(db.DVector(x, y)) for shape in shapes), key=lambda box: box.left)
 
     def _vias(self, cut, lower, upper, x, y, count, pad):
         """A column of count cuts at the minimum pitch, under one pad on each metal."""

@@ -13,7 +13,6 @@ size = record.load(spec_path)
 length = size["size.pair.length_um"]
 fingers = size["size.pair.fingers"]
 finger_width = size["pair.finger_width_um"]
-unit_width = size["pair.unit_width_um"]
 
 GAP = 1.0           # between the active areas of neighbouring devices
 RING_GAP = 1.5      # from any device to the inner edge of the guard ring
@@ -30,14 +29,9 @@ x = 0.0
 for role, count in row:
     width = finger_width * count
     params = {"w": um(width), "l": um(length), "ng": count}
-    placed = drawing.pcell("pmosHV", params, x, 0.0)
-    cell = drawing.layout.cell(list(drawing.top.each_inst())[-1].cell_index)
-    metal1 = sorted(
-        (shape.dbbox() for shape in cell.shapes(drawing.layer("Metal1")).each()), key=lambda b: b.left)
-    poly = sorted(
-        (shape.dbbox() for shape in cell.shapes(drawing.layer("GatPoly")).each()), key=lambda b: b.left)
-    columns = [snap(x + b.center().x) for b in metal1]
-    gates = [(snap(x + b.left), snap(x + b.right)) for b in poly]
+    cell = drawing.pcell("pmosHV", params, x, 0.0)
+    columns = [snap(box.center().x) for box in drawing.boxes(cell, "Metal1", x)]
+    gates = [(snap(box.left), snap(box.right)) for box in drawing.boxes(cell, "GatPoly", x)]
     if len(columns) != count + 1 or len(gates) != count:
         raise SystemExit(f"pmosHV with {count} fingers drew {len(columns)} columns and {len(gates)} gates")
     devices.append({"role": role, "columns": columns, "gates": gates})

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from common import Drawing, TAP_WIDTH, VIA_PAD, script_arguments, snap, um
+from common import Drawing, TAP_WIDTH, script_arguments, snap, um
 from mictra import record
 from router import channel_spans, left_edge
 
