@@ -11,7 +11,13 @@ CELLS := tia_pair tia_rnet
 GDS := $(CELLS:%=$(BUILD)/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice)
 
-.PHONY: all cells netlists test pytest signoff clean
+CORNERS := tt ss ff sf fs
+GMID := build/gmid
+TABLES := $(CORNERS:%=$(GMID)/%.npz)
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+MOS_MODELS := $(wildcard $(KIT_MODELS)/cornerMOShv.lib $(KIT_MODELS)/sg13g2_moshv_*.lib)
+
+.PHONY: all cells netlists tables gmid-check charts test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: cells netlists
@@ -24,16 +30,28 @@ $(BUILD)/%.gds: layout/%.py layout/common.py mictra/record.py $(SPEC)
 	@mkdir -p $(BUILD)
 	$(KLAYOUT) -zz -rd spec=$(SPEC) -rd out=$@ -r $<
 
+# gm/ID tables, one target per corner
+tables: $(TABLES)
+
+$(GMID)/%.npz: mictra/gmid.py $(MOS_MODELS)
+	$(PYTHON) -m mictra gmid --corner $* --out $(GMID)
+
+gmid-check: $(GMID)/tt.npz
+	$(PYTHON) -m mictra gmid-check --table $< --runs $(GMID)/check
+
+charts: $(GMID)/tt.npz
+	$(PYTHON) -m mictra charts --table $< --out $(GMID)
+
 $(NETLISTS) &: templates/tia_pair.spice.j2 templates/tia_rnet.spice.j2 mictra/netlist.py mictra/record.py $(SPEC)
 	$(PYTHON) -m mictra netlist $(SPEC) --out $(BUILD)
 
-pytest: all
+pytest: all tables
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/tia.toml -D chip=$(CHIP)
 
-test: pytest signoff
+test: pytest gmid-check signoff
 
 clean:
 	rm -rf build

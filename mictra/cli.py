@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from mictra import netlist, record
+from mictra import charts, gmid, lookup, netlist, opcheck, record
 
 
 def main(argv=None):
@@ -12,6 +12,17 @@ def main(argv=None):
     cells = commands.add_parser("netlist", help="render the cell schematics of a chip")
     cells.add_argument("spec", help="spec file, such as specs/rf100k.toml")
     cells.add_argument("--out", help="folder for the netlists (default build/CHIP)")
+    tables = commands.add_parser("gmid", help="simulate the gm/ID tables of the hv MOS devices")
+    tables.add_argument("--corner", action="append", choices=gmid.CORNERS,
+                        help="MOS corner, may be repeated (default all five)")
+    tables.add_argument("--out", default="build/gmid", help="folder for the tables and run folders")
+    check = commands.add_parser("gmid-check", help="hold a gm/ID table to direct operating points")
+    check.add_argument("--table", default="build/gmid/tt.npz")
+    check.add_argument("--cases", default="tests/cases/gmid_op_points.toml")
+    check.add_argument("--runs", default="build/gmid/check", help="folder for the ngspice runs")
+    plots = commands.add_parser("charts", help="gm/ID charts of one corner as PNG")
+    plots.add_argument("--table", default="build/gmid/tt.npz")
+    plots.add_argument("--out", default="build/gmid")
     arguments = parser.parse_args(argv)
 
     try:
@@ -19,7 +30,22 @@ def main(argv=None):
             out = arguments.out or f"build/{record.load(arguments.spec)['chip']}"
             for path in netlist.render(arguments.spec, out):
                 print(f"wrote {path}")
-    except record.RecordError as error:
+        elif arguments.command == "gmid":
+            for corner in arguments.corner or gmid.CORNERS:
+                print(f"wrote {gmid.build(corner, arguments.out)}")
+        elif arguments.command == "gmid-check":
+            rows = opcheck.run(arguments.table, arguments.cases, arguments.runs)
+            print(opcheck.report(rows))
+            failed = [row for row in rows if not row.passed]
+            worst = opcheck.worst(rows)
+            print(f"worst: {worst.point.device} {worst.point.region} {worst.quantity} "
+                  f"{worst.error_pct:+.3f} % against {worst.limit_pct:g} %")
+            print(f"gm/ID table check: {len(rows) - len(failed)} of {len(rows)} passed")
+            return 1 if failed else 0
+        elif arguments.command == "charts":
+            for path in charts.write(arguments.table, arguments.out):
+                print(f"wrote {path}")
+    except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError) as error:
         print(f"mictra: {error}", file=sys.stderr)
         return 1
     return 0

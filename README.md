@@ -6,7 +6,9 @@ netlists, layouts drawn from the kit's PCells, and a sign-off run. The central b
 resistive-feedback TIA around a two-stage Miller op-amp. Beside it sits a PTAT temperature
 monitor built on npn13G2.
 
-So far two cells of the TIA are drawn and signed off for DRC, LVS and extraction.
+So far two cells of the TIA are drawn and signed off for DRC, LVS and extraction, and the
+gm/ID tables of the hv MOS devices are built and held to direct operating points
+(`doc/gmid.md`).
 
 | cell | what it is | ports |
 |---|---|---|
@@ -22,7 +24,9 @@ met yet is listed in `signoff/pending`.
     make          # schematics and layouts of the default chip into build/rf100k/
     make test     # the same, then pytest and the sign-off run
 
-`make CHIP=name` picks another spec file. `make cells` draws only the GDS files. The Python
+`make CHIP=name` picks another spec file. `make cells` draws only the GDS files. `make tables`
+simulates the gm/ID tables of all five MOS corners into `build/gmid/`, `make gmid-check` holds
+them to direct operating points and `make charts` plots them. The Python
 package installs with `pip install -e '.[test]'` into `.venv`, which `make` uses; `.ci/run`
 does the whole set-up from nothing and then calls `make test`.
 
@@ -40,7 +44,7 @@ does the whole set-up from nothing and then calls `make test`.
 ## Layout
 
 ```
-mictra/      Python package: spec-file reader, netlists, GDS read-back
+mictra/      Python package: spec-file reader, netlists, gm/ID tables and lookups, GDS read-back
 layout/      KLayout generators and the channel router
 templates/   jinja2 netlists
 specs/       one spec file per chip
