@@ -36,8 +36,11 @@ tables: $(TABLES)
 $(GMID)/%.npz: mictra/gmid.py $(MOS_MODELS)
 	$(PYTHON) -m mictra gmid --corner $* --out $(GMID)
 
-gmid-check: $(GMID)/tt.npz
-	$(PYTHON) -m mictra gmid-check --table $< --runs $(GMID)/check
+# the sizing reads tt, ss and ff
+gmid-check: $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz
+	for corner in tt ss ff; do \
+	    $(PYTHON) -m mictra gmid-check --table $(GMID)/$$corner.npz --runs $(GMID)/check-$$corner || exit 1; \
+	done
 
 charts: $(GMID)/tt.npz
 	$(PYTHON) -m mictra charts --table $< --out $(GMID)
@@ -45,7 +48,7 @@ charts: $(GMID)/tt.npz
 $(NETLISTS) &: templates/tia_pair.spice.j2 templates/tia_rnet.spice.j2 mictra/netlist.py mictra/record.py $(SPEC)
 	$(PYTHON) -m mictra netlist $(SPEC) --out $(BUILD)
 
-pytest: all tables
+pytest: all
 	$(PYTHON) -m pytest -q
 
 signoff: all

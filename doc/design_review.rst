@@ -173,3 +173,53 @@ For case 4 the drive is 40 mV peak across the gold load at 1 MHz, and the output
      - 5.2 uA
 
 The pair's tail of 25 uA (gm 250 uS at gm/ID 20 on each side) covers its slew rate, so the second stage is what binds. A second pole at twice the Pt-black crossover (about 20 MHz) with about 2.4 pF on ``out`` needs gm2 near 0.3 mS. At gm/ID of 20 to 24 that is 15 to 12 uA, which the optimiser can pick because it minimises the supply current.
+
+Later changes
+-------------
+
+The gm/ID grid
+~~~~~~~~~~~~~~
+
+The table check against direct operating points failed on the planned grid, because a 0.5 V
+step in VSB was 10 to 30 % off at VSB = 0.25 V in weak and moderate inversion. We changed the VSB
+grid to 0.1 V steps with a four-point cubic along VSB and log L. One reviewer who had no part in
+the change worked cases through it against direct operating points at tt, ss and ff, and found
+the VSB half sound and four faults on the L axis and in the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Between L = 0.5 and 1 um the nmos threshold rises and falls with L, and lookups were up to 3.4 % off in ID (L 0.6 um, gm/ID 25, VSB 0) and 2.6 % off at gm/ID 5 to 15.
+     - medium
+     - Lengths 0.55, 0.6, 0.65, 0.85 and 1.25 um added to both devices.
+     - ``make gmid-check`` points at L 0.475, 0.625 and 0.775 um.
+   * - 11
+     - From 1 to 1.5 um the cubic reached across the short-channel bend and did worse than linear, 1.13 % off at ff (L 1.25 um, VSB 1.45 V, gm/ID 31).
+     - low
+     - The cubic in L takes nodes from one side of 1 um only.
+     - A lookup test with a bend at 1 um, and check points at L 1.125 um.
+   * - 12
+     - The pmos between 0.4 and 0.5 um was 1.46 % off in gm at ff (L 0.45 um, VSB 1.45 V).
+     - low
+     - A pmos node at 0.45 um.
+     - Check points at L 0.425 and 0.475 um.
+   * - 13
+     - The check held only tt, at two lengths, so it could not see the three cases above.
+     - medium
+     - Twelve points over tt, ss and ff, off the grid in every axis.
+     - ``make gmid-check`` in ``make test``.
+   * - 14
+     - CI built the corners one after another (406 s), against about 2 minutes planned.
+     - low
+     - ``.ci/run`` builds the tables with ``make -j``.
+     - The CI run's time in the closing note of that change.
+
+The grid now holds 14 lengths and 16 values of VSB, so a corner takes 272 MB and all five take
+2 min 36 s on 8 cores.

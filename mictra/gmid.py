@@ -64,9 +64,12 @@ VDS = Sweep(0.0, 0.1, 34)
 # VSB in 0.1 V steps, because log ID moves by a factor of 2 per 0.1 V in weak inversion and
 # bends with it, so a 0.5 V step was 10 to 30 % off between nodes.
 VSB = tuple(round(0.1 * step, 1) for step in range(16))
+# Lengths are dense below 1.5 um, because the threshold rises and falls with L there and
+# log ID against log L bends near 0.65 um, which the first grid (0.5, 0.7, 1) missed by 3 %.
+LENGTHS_UM = (0.5, 0.55, 0.6, 0.65, 0.7, 0.85, 1.0, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0)
 DEVICES = (
-    Device("nch", "sg13_hv_nmos", "xmn", "d g 0 b", (0.45, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)),
-    Device("pch", "sg13_hv_pmos", "xmp", "dp gp 0 bp", (0.4, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)),
+    Device("nch", "sg13_hv_nmos", "xmn", "d g 0 b", (0.45,) + LENGTHS_UM),
+    Device("pch", "sg13_hv_pmos", "xmp", "dp gp 0 bp", (0.4, 0.45) + LENGTHS_UM),
 )
 
 # PSP103 operating-point variables
@@ -349,7 +352,7 @@ def build(corner, out_dir):
     finally:
         part.unlink(missing_ok=True)
 
-    # The raw files hold about 100 MB a corner and are rebuilt on every run, so they go once
+    # The raw files hold about 600 MB a corner and are rebuilt on every run, so they go once
     # the table is written. The deck and the log stay in the run folder.
     for raw in run_dir.glob("*.raw"):
         raw.unlink()

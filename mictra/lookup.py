@@ -30,6 +30,10 @@ UNSCALED = {"VT", "VDSAT"}
 # which keeps log gm - log ID linear in VGS within a cell for the gm/ID search.
 CUBIC = {"L", "VSB"}
 
+# The cubic in L never reaches across 1 um, where the short-channel bend ends, because nodes
+# below it pull that bend into the long-channel cells.
+BREAK = {"L": 1.0}
+
 
 class TableError(ValueError):
     pass
@@ -66,8 +70,14 @@ class Device:
         if axis not in CUBIC:
             nodes = [i, i + 1]
         else:
-            first = min(max(i - 1, 0), max(len(values) - 4, 0))
-            nodes = list(range(first, min(first + 4, len(values))))
+            allowed = np.arange(len(values))
+            if axis in BREAK:
+                side = values >= BREAK[axis] if value >= BREAK[axis] else values <= BREAK[axis]
+                if np.count_nonzero(side) >= 2:
+                    allowed = allowed[side]
+            here = int(np.searchsorted(values[allowed], value, side="right")) - 1
+            first = min(max(here - 1, 0), max(len(allowed) - 4, 0))
+            nodes = [int(node) for node in allowed[first:first + 4]]
         grid = self._grids[axis][nodes]
         position = math.log(value) if axis == "L" else value
         weights = np.ones(len(nodes))

@@ -101,7 +101,8 @@ def test_wrong_point_count_fails(small_run):
 
 def test_missing_vector_fails(small_run):
     nch = replace(gmid.DEVICES[0], lengths_um=gmid.DEVICES[0].lengths_um + (20.0,))
-    with pytest.raises(GmidError, match=r"corner tt: output .* has no vector @n.xmn10.nsg13_hv_nmos"):
+    extra = len(nch.lengths_um)
+    with pytest.raises(GmidError, match=rf"corner tt: output .* has no vector @n.xmn{extra}.nsg13_hv_nmos"):
         gmid.read_table("tt", small_run, VGS, VDS, VSB, devices=(nch,))
 
 
@@ -116,7 +117,8 @@ def test_nan_fails(run_copy):
     head, marker, body = raw.read_bytes().partition(b"Binary:\n")
     names = [line.split("\t")[2] for line in head.decode().splitlines() if line.count("\t") >= 3]
     values = np.frombuffer(body, dtype="<f8").reshape(POINTS, len(names)).copy()
-    values[4, names.index("v(@n.xmp9.nsg13_hv_pmos[sid])")] = np.nan
+    last = len(gmid.DEVICES[1].lengths_um)
+    values[4, names.index(f"v(@n.xmp{last}.nsg13_hv_pmos[sid])")] = np.nan
     raw.write_bytes(head + marker + values.tobytes())
     with pytest.raises(GmidError, match=r"corner tt: pch\.STH at L = 10.0 um, VSB = 1.0 V holds NaN"):
         gmid.read_table("tt", run_copy, VGS, VDS, VSB)
@@ -198,4 +200,4 @@ def test_build_writes_only_the_table(small_run, tmp_path, monkeypatch):
     assert not list((out / "run-tt").glob("*.raw"))
     with np.load(path, allow_pickle=False) as table:
         assert str(table["CORNER"]) == "tt"
-        assert table["nch.ID"].shape == (9, 2, 2, 3)
+        assert table["nch.ID"].shape == (len(gmid.DEVICES[0].lengths_um), 2, 2, 3)

@@ -281,3 +281,22 @@ def test_cubic_along_vsb_follows_a_bent_log_id(tmp_path):
 
     # a linear interpolation of log ID is 1.9 % low here
     assert drain == pytest.approx(expected, rel=1e-5)
+
+
+def test_cubic_in_length_stays_on_its_side_of_one_micron(tmp_path):
+    data = tables()
+    lengths = [0.5, 0.7, 1.0, 1.5, 2.0, 3.0]
+    for device in ("nch", "pch"):
+        length, vsb, vds, vgs = np.meshgrid(lengths, VSB, VDS, VGS, indexing="ij")
+
+        # log ID bends at 1 um: flat below, falling as 1/L above
+        drain = 1e-7 * np.exp(vgs / 0.1) * np.minimum(1.0, 1.0 / length)
+        for quantity in QUANTITIES:
+            data[f"{device}.{quantity}"] = np.broadcast_to(drain, length.shape).astype(np.float32)
+        data[f"{device}.L"] = np.array(lengths)
+    nch = load(write(tmp_path, data))["nch"]
+
+    assert nch.lookup("ID", length_um=1.2, vsb=0.0, vds=1.0, vgs=0.7) == pytest.approx(
+        1e-7 * math.exp(7.0) / 1.2, rel=1e-5)
+    assert nch.lookup("ID", length_um=0.8, vsb=0.0, vds=1.0, vgs=0.7) == pytest.approx(
+        1e-7 * math.exp(7.0), rel=1e-5)

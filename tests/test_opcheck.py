@@ -44,7 +44,7 @@ def test_case_file_holds_three_regions_per_device():
     limits, points = load_cases(CASES)
     assert limits == {"ID": 1.0, "GM": 1.0, "CGG": 2.0}
     for device in ("nch", "pch"):
-        assert sorted(point.region for point in points if point.device == device) == ["moderate", "strong", "weak"]
+        assert {point.region for point in points if point.device == device} == {"moderate", "strong", "weak"}
 
 
 def test_case_points_lie_off_the_grid():

@@ -1,5 +1,6 @@
-# Bias points of the gm/ID table check against a direct operating point, all off the grid.
-# Regions by gm/ID at tt: weak above 25, moderate near 15, strong near 5 (1/V).
+# Bias points of the gm/ID table check against a direct operating point, every one off the grid
+# in L, VSB, VDS and VGS. Regions by gm/ID at tt: weak 24 or more, moderate 10 to 16, strong 4
+# or less (1/V). The short lengths sit where the threshold moves with L.
 
 [tolerance]
 id_pct = 1.0
@@ -9,10 +10,26 @@ cgg_pct = 2.0
 [[point]]
 device = "nch"
 region = "weak"
-length_um = 1.25
+length_um = 0.475
+vgs = 0.555
+vds = 0.55
+vsb = 0.05
+
+[[point]]
+device = "nch"
+region = "weak"
+length_um = 1.125
 vgs = 0.545
 vds = 1.25
 vsb = 0.25
+
+[[point]]
+device = "nch"
+region = "moderate"
+length_um = 0.625
+vgs = 0.715
+vds = 0.55
+vsb = 0.05
 
 [[point]]
 device = "nch"
@@ -21,6 +38,14 @@ length_um = 7.5
 vgs = 0.845
 vds = 1.65
 vsb = 0.75
+
+[[point]]
+device = "nch"
+region = "moderate"
+length_um = 0.775
+vgs = 1.105
+vds = 1.05
+vsb = 1.45
 
 [[point]]
 device = "nch"
@@ -40,8 +65,24 @@ vsb = 0.75
 
 [[point]]
 device = "pch"
+region = "weak"
+length_um = 0.425
+vgs = 0.605
+vds = 1.05
+vsb = 0.35
+
+[[point]]
+device = "pch"
+region = "weak"
+length_um = 0.475
+vgs = 1.065
+vds = 2.05
+vsb = 1.45
+
+[[point]]
+device = "pch"
 region = "moderate"
-length_um = 1.25
+length_um = 1.125
 vgs = 0.815
 vds = 1.25
 vsb = 0.25
@@ -49,7 +90,15 @@ vsb = 0.25
 [[point]]
 device = "pch"
 region = "strong"
-length_um = 1.25
+length_um = 1.125
 vgs = 1.655
 vds = 2.05
 vsb = 1.25
+
+[[point]]
+device = "pch"
+region = "strong"
+length_um = 0.575
+vgs = 1.505
+vds = 1.55
+vsb = 0.65

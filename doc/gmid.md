@@ -9,7 +9,7 @@ kit's models and never committed.
 
 | axis | values |
 |---|---|
-| L | 0.45 (nmos) or 0.4 (pmos), 0.5, 0.7, 1, 1.5, 2, 3, 5, 10 um |
+| L | 0.45 (nmos) or 0.4 and 0.45 (pmos), then 0.5, 0.55, 0.6, 0.65, 0.7, 0.85, 1, 1.25, 1.5, 2, 3, 5, 10 um |
 | VSB | 0 to 1.5 V in 0.1 V steps |
 | VDS | 0 to 3.3 V in 0.1 V steps |
 | VGS | 0 to 3.3 V in 10 mV steps |
@@ -18,10 +18,11 @@ Every table is taken at W = 10 um, one finger and 27 C. The pmos is stored in ma
 devices read alike. A run holds one instance per length and device, sweeps VGS inside VDS with a
 nested `dc`, and steps VSB in the control block.
 
-We began with VSB in 0.5 V steps. In weak and moderate inversion log ID moves by about a factor
-of 2 for each 0.1 V of VSB and its slope bends, so at VSB = 0.25 V the lookup was 10 to 30 %
-off a direct operating point. With 0.1 V steps and a four-point cubic along VSB the worst error
-of the check below is 0.6 %.
+The first grid had VSB in 0.5 V steps and nine lengths. In weak and moderate inversion log ID
+moves by about a factor of 2 for each 0.1 V of VSB and its slope bends, so at VSB = 0.25 V the
+lookup was 10 to 30 % off a direct operating point. Below 1 um the threshold of the nmos rises
+and falls with L and log ID bends against log L near 0.65 um, which put lookups between 0.5 and
+1 um up to 3.4 % off. Both axes were made denser, and lookups use a cubic along them.
 
 ## Contents
 
@@ -48,29 +49,25 @@ derivatives, so gm/ID falls to zero on the leakage floor.
 ## Lookups
 
 `mictra.lookup` interpolates with a four-point cubic along log L and VSB and linearly along VDS
-and VGS. ID, the conductances, CGG and the noise densities are interpolated in log, the other
-capacitances and the voltages as they are. A point off the grid is an error. A lookup by gm/ID
+and VGS. The cubic in L takes its nodes from one side of 1 um only, because nodes below it pull
+the short-channel bend into the long-channel cells. ID, the conductances, CGG and the noise
+densities are interpolated in log, the other capacitances and the voltages as they are. A point off the grid is an error. A lookup by gm/ID
 searches only the side of the gm/ID peak above the leakage floor, where the pmos reaches the same
 gm/ID a second time. The charts of `make charts` (`build/gmid/nch_tt.png`, `pch_tt.png`) show
 gm/ID against ID/W, fT and intrinsic gain for five lengths.
 
 ## Checks
 
-`make gmid-check` holds the tt table to a direct operating point of the kit's model at three bias
-points of each device, all off the grid in every axis (`tests/cases/gmid_op_points.toml`). This
-run was made with `make gmid-check` on the tables of `make -j5 tables`.
+`make gmid-check` holds the tt, ss and ff tables to a direct operating point of the kit's model
+at twelve bias points, six for each device in all three regions, every one off the grid in
+every axis (`tests/cases/gmid_op_points.toml`). The limits are 1 % for ID and gm and 2 % for
+Cgg. The worst errors of the run `make gmid-check` on the tables of `make -j5 tables`:
 
-| device | region | L (um) | VGS, VDS, VSB (V) | ID error | gm error | Cgg error |
-|---|---|---|---|---|---|---|
-| nch | weak | 1.25 | 0.545, 1.25, 0.25 | -0.61 % | -0.62 % | 0.05 % |
-| nch | moderate | 7.5 | 0.845, 1.65, 0.75 | -0.10 % | -0.08 % | -0.01 % |
-| nch | strong | 7.5 | 1.505, 2.45, 1.25 | 0.03 % | 0.02 % | 0.02 % |
-| pch | weak | 7.5 | 0.785, 1.65, 0.75 | 0.23 % | 0.24 % | 0.00 % |
-| pch | moderate | 1.25 | 0.815, 1.25, 0.25 | -0.14 % | -0.09 % | -0.05 % |
-| pch | strong | 1.25 | 1.655, 2.05, 1.25 | -0.04 % | -0.02 % | -0.00 % |
-
-The limits are 1 % for ID and gm and 2 % for Cgg. The largest error comes from the cubic in L
-between 0.7 and 2 um, where the threshold still moves with length.
+| corner | worst error | where |
+|---|---|---|
+| tt | +0.27 % | nch ID, L 0.775 um, VGS 1.105 V, VDS 1.05 V, VSB 1.45 V |
+| ss | +0.33 % | nch ID, the same point |
+| ff | +0.26 % | pch ID, L 7.5 um, VGS 0.785 V, VDS 1.65 V, VSB 0.75 V |
 
 Two tests compare the noise densities and capacitances with other analyses at one point
 (tt, L = 1 um, VGS 1.0 V, VDS 1.6 V, VSB 0.5 V). STH + SFL agrees with an ngspice `.noise` run
@@ -79,7 +76,8 @@ four digits.
 
 ## Cost
 
-`make -j5 tables` takes 83 s on 8 cores and writes 169 MB per corner.
+`make -j5 tables` takes 2 min 36 s on 8 cores and writes 272 MB per corner. The check takes
+about 1 s a corner.
 
 ## Known weaknesses
 
