@@ -48,13 +48,22 @@ charts: $(GMID)/tt.npz
 $(NETLISTS) &: templates/tia_pair.spice.j2 templates/tia_rnet.spice.j2 mictra/netlist.py mictra/record.py $(SPEC)
 	$(PYTHON) -m mictra netlist $(SPEC) --out $(BUILD)
 
+# electrode loads, generated into benches/loads and doc, committed
+.PHONY: loads loads-check
+
+loads:
+	$(PYTHON) -m mictra electrode
+
+loads-check:
+	$(PYTHON) -m mictra electrode-check --runs build/loads/check
+
 pytest: all
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/tia.toml -D chip=$(CHIP)
 
-test: pytest gmid-check signoff
+test: pytest gmid-check loads-check signoff
 
 clean:
 	rm -rf build

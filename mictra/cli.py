@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from mictra import charts, gmid, lookup, netlist, opcheck, record
+from mictra import charts, electrode, gmid, loadcheck, lookup, netlist, opcheck, record
 
 
 def main(argv=None):
@@ -23,6 +23,15 @@ def main(argv=None):
     plots = commands.add_parser("charts", help="gm/ID charts of one corner as PNG")
     plots.add_argument("--table", default="build/gmid/tt.npz")
     plots.add_argument("--out", default="build/gmid")
+    loads = commands.add_parser("electrode", help="fit both electrode loads, write their subcircuits and doc")
+    loads.add_argument("--constants", default=str(electrode.CONSTANTS))
+    loads.add_argument("--loads", default=str(electrode.LOADS), help="folder for the subcircuits")
+    loads.add_argument("--doc", default=str(electrode.DOC))
+    loads.add_argument("--figure", default=str(electrode.FIGURE))
+    load_check = commands.add_parser("electrode-check", help="run the electrode subcircuits in ngspice")
+    load_check.add_argument("--constants", default=str(electrode.CONSTANTS))
+    load_check.add_argument("--loads", default=str(electrode.LOADS))
+    load_check.add_argument("--runs", default=str(loadcheck.RUNS), help="folder for the ngspice runs")
     arguments = parser.parse_args(argv)
 
     try:
@@ -45,7 +54,20 @@ def main(argv=None):
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
                 print(f"wrote {path}")
-    except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError) as error:
+        elif arguments.command == "electrode":
+            pt_black, gold, written = electrode.write(arguments.constants, arguments.loads, arguments.doc,
+                                                      arguments.figure)
+            print(electrode.report(pt_black, gold))
+            for path in written:
+                print(f"wrote {path}")
+        elif arguments.command == "electrode-check":
+            rows = loadcheck.run(arguments.loads, arguments.runs, arguments.constants)
+            print(loadcheck.report(rows))
+            failed = [row for row in rows if not row.passed]
+            print(f"electrode load check: {len(rows) - len(failed)} of {len(rows)} passed")
+            return 1 if failed else 0
+    except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError,
+            electrode.ElectrodeError, loadcheck.LoadCheckError) as error:
         print(f"mictra: {error}", file=sys.stderr)
         return 1
     return 0

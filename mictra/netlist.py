@@ -1,4 +1,4 @@
-"""Cell schematics rendered from the jinja2 templates and a chip's size record."""
+"""Schematics rendered from the jinja2 templates and a chip's spec file or sizing output."""
 
 from pathlib import Path
 
@@ -30,15 +30,22 @@ def cell_values(size):
 
 
 def render(spec_path, out_dir):
+    """The cells' schematics, and the whole TIA's where the input is a sizing output."""
     size = record.load(spec_path)
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True)
+    environment.filters["number"] = _number
     values = cell_values(size)
+    cells = list(CELLS)
+    data = size["data"]
+    if "devices" in data:
+        values.update(devices=data["devices"], passives=data["passives"])
+        cells.append("tia")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in cells:
         path = out_dir / f"{cell}.spice"
         path.write_text(environment.get_template(f"{cell}.spice.j2").render(**values))
         written.append(path)

@@ -5,6 +5,7 @@ Every field is checked for presence, type and range, and any fault stops the rea
 message naming the field, so a garbled record never reaches a drawing.
 """
 
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -12,6 +13,7 @@ from pathlib import Path
 from mictra import KIT
 
 GRID_UM = 0.005
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "tia.limits.toml"
 
 # field: (type, least, greatest)
 FIELDS = {
@@ -94,17 +96,67 @@ def check(data):
     return record
 
 
+def locked_rows(path=LIMITS):
+    """The specification's rows, {name: (bound, value)}, from the locked limits file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"locked limits {path} can't be read: {error}") from error
+    rows = {}
+    for entry in data.get("spec", []):
+        bounds = [bound for bound in ("min", "max") if bound in entry]
+        if len(bounds) != 1:
+            raise RecordError(f"locked limits {path}: row {entry.get('name')} needs one bound, not {bounds}")
+        rows[entry["name"]] = (bounds[0], float(entry[bounds[0]]))
+    if not rows:
+        raise RecordError(f"locked limits {path} hold no row")
+    return rows
+
+
+def check_rows(data, locked):
+    """The spec file's rows, each a bound of the same kind as the locked row and no looser."""
+    rows = data.get("rows")
+    if not isinstance(rows, dict):
+        raise RecordError("missing table 'rows'")
+    for name in rows:
+        if name not in locked:
+            raise RecordError(f"row '{name}' is not a row of the specification")
+    checked = {}
+    for name, (bound, limit) in locked.items():
+        if name not in rows:
+            raise RecordError(f"missing row '{name}'")
+        entry = rows[name]
+        if not isinstance(entry, dict) or set(entry) != {bound}:
+            raise RecordError(f"row '{name}' must give exactly '{bound}', as the locked row does")
+        value = entry[bound]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RecordError(f"row '{name}': {bound} must be a finite number, not {value!r}")
+        if (bound == "max" and value > limit) or (bound == "min" and value < limit):
+            raise RecordError(f"row '{name}': {bound} = {value} is looser than the locked {limit}")
+        checked[name] = (bound, float(value))
+    return checked
+
+
 def load(path):
+    """A spec file (TOML) or the sizing tool's output (JSON), checked alike."""
     path = Path(path)
     try:
         text = path.read_bytes()
     except OSError as error:
         raise RecordError(f"spec file {path}: {error.strerror}") from error
     try:
-        data = tomllib.loads(text.decode("utf-8"))
-    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise RecordError(f"spec file {path} is not valid TOML: {error}") from error
+        if path.suffix == ".json":
+            data = json.loads(text.decode("utf-8"))
+        else:
+            data = tomllib.loads(text.decode("utf-8"))
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
+        raise RecordError(f"spec file {path} is not valid {'JSON' if path.suffix == '.json' else 'TOML'}: {error}") from error
     try:
-        return check(data)
+        record = check(data)
+        if path.suffix != ".json":
+            record["rows"] = check_rows(data, locked_rows())
     except RecordError as error:
         raise RecordError(f"spec file {path}: {error}") from error
+    record["data"] = data
+    return record

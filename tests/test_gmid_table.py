@@ -120,7 +120,7 @@ def test_nan_fails(run_copy):
     last = len(gmid.DEVICES[1].lengths_um)
     values[4, names.index(f"v(@n.xmp{last}.nsg13_hv_pmos[sid])")] = np.nan
     raw.write_bytes(head + marker + values.tobytes())
-    with pytest.raises(GmidError, match=r"corner tt: pch\.STH at L = 10.0 um, VSB = 1.0 V holds NaN"):
+    with pytest.raises(GmidError, match=rf"corner tt: pch\.STH at L = {gmid.DEVICES[1].lengths_um[-1]} um, VSB = 1.0 V holds NaN"):
         gmid.read_table("tt", run_copy, VGS, VDS, VSB)
 
 

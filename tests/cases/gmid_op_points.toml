@@ -102,3 +102,11 @@ length_um = 0.575
 vgs = 1.505
 vds = 1.55
 vsb = 0.65
+
+[[point]]
+device = "nch"
+region = "strong"
+length_um = 15.0
+vgs = 1.255
+vds = 1.25
+vsb = 0.05
