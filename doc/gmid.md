@@ -9,7 +9,7 @@ kit's models and never committed.
 
 | axis | values |
 |---|---|
-| L | 0.45 (nmos) or 0.4 and 0.45 (pmos), then 0.5, 0.55, 0.6, 0.65, 0.7, 0.85, 1, 1.25, 1.5, 2, 3, 5, 10 um |
+| L | 0.45 (nmos) or 0.4 and 0.45 (pmos), then 0.5, 0.55, 0.6, 0.65, 0.7, 0.85, 1, 1.25, 1.5, 2, 3, 5, 10, 20 um |
 | VSB | 0 to 1.5 V in 0.1 V steps |
 | VDS | 0 to 3.3 V in 0.1 V steps |
 | VGS | 0 to 3.3 V in 10 mV steps |
@@ -22,7 +22,8 @@ The first grid had VSB in 0.5 V steps and nine lengths. In weak and moderate inv
 moves by about a factor of 2 for each 0.1 V of VSB and its slope bends, so at VSB = 0.25 V the
 lookup was 10 to 30 % off a direct operating point. Below 1 um the threshold of the nmos rises
 and falls with L and log ID bends against log L near 0.65 um, which put lookups between 0.5 and
-1 um up to 3.4 % off. Both axes were made denser, and lookups use a cubic along them.
+1 um up to 3.4 % off. Both axes were made denser, and lookups use a cubic along them. The
+lengths reach 20 um for the mirror, whose input-referred flicker noise falls only as 1/L.
 
 ## Contents
 
