@@ -26,9 +26,11 @@ cells: $(GDS)
 
 netlists: $(NETLISTS)
 
+# The kit's PCell library writes its modules into TMPDIR under fixed names, so two KLayout
+# runs that start together clash unless each has a TMPDIR of its own.
 $(BUILD)/%.gds: layout/%.py layout/common.py mictra/record.py $(SPEC)
-	@mkdir -p $(BUILD)
-	$(KLAYOUT) -zz -rd spec=$(SPEC) -rd out=$@ -r $<
+	@mkdir -p $(BUILD)/tmp-$*
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp-$* $(KLAYOUT) -zz -rd spec=$(SPEC) -rd out=$@ -r $<
 
 # gm/ID tables, one target per corner
 tables: $(TABLES)

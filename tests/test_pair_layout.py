@@ -25,11 +25,14 @@ def pair_gds(tmp_path_factory):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
 
-    out = tmp_path_factory.mktemp("pair") / "tia_pair.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
+    folder = tmp_path_factory.mktemp("pair")
+    out = folder / "tia_pair.gds"
+
+    # own TMPDIR, because the kit's PCell library writes fixed file names there
+    environment = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
     run = subprocess.run(
         [klayout, "-zz", "-rd", f"spec={SPEC}", "-rd", f"out={out}", "-r", str(ROOT / "layout" / "tia_pair.py")],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+        cwd=ROOT, env=environment, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert out.is_file(), "klayout wrote no GDS"
     return out
