@@ -3,7 +3,7 @@ Design review
 
 The plan for the TIA and the temperature monitor went through one round of design review, held before any design work. The reviewers had no part in the plan and got only the requirements and the plan. They worked concrete cases with the kit's models in ngspice and found nine faults. The numbers in the first table are theirs, from the Design review of the architecture. Parts of the plan are named by section of the Mictra architecture.
 
-So far the project holds its skeleton and two layout cells with their schematics, the PMOS input pair ``tia_pair`` and the rppd resistor array ``tia_rnet``. Only finding 9 is partly covered by them. Every other covering test or run is not built yet, and the table names the part of the plan that brings it.
+So far the project holds the gm/ID tables, the electrode loads, the sizing of both chips, the TIA's schematic with its benches, and two layout cells, the PMOS input pair ``tia_pair`` and the rppd resistor array ``tia_rnet``. The whole block is not laid out yet, so every figure below is a schematic figure. Where a covering test or run is not built yet, the table names the part of the plan that brings it.
 
 Findings of the first review
 ----------------------------
@@ -21,27 +21,27 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Not built yet. The loop and ac benches at the binding corners (section Benches and figures) and the Miller capacitor fault (section Faults).
+     - Partly. The loop bench on the schematic gives 62.8 deg with Pt-black at ss_rbcs, and ``make compare`` holds the predicted margin within a factor of 2 of it. The sizing reached that margin with the zero of Rz rather than Cf, a departure reviewed in the section Later changes. The Miller capacitor fault (section Faults) is not built yet.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
      - Each row's floor is computed per corner before optimising. A row whose floor is past its limit becomes a second objective and is reported out of reach. Any other infeasibility stops with an error that names row and corner. Differential evolution is capped by generations, and the noise fault's miss is listed for ``tia-rf47k`` alone.
-     - Not built yet. ``make test`` sizes both chips (section Data flow), and the ``-D chip=rf47k`` sign-off run reports the noise row and the fault miss (sections The sizing problem and Faults).
+     - Yes for the sizing. A pytest test sizes rf47k and finds its noise rows out of reach with their floors and every other row met in prediction. The ``-D chip=rf47k`` sign-off run and the fault miss (section Faults) are not built yet.
    * - 3
      - At ss_rbcs with the gold load the pair gives 14.9 nV/rtHz at 10 kHz and a 40/10 um NMOS mirror 8 nV. That is 16.9 nV in all against a 16.2 nV allowance, so the input noise is 0.612 pA/rtHz.
      - medium
      - Noise is budgeted device by device from the tables' thermal and flicker densities (pair 13 nV, mirror 4 nV or less). The mirror runs in strong inversion with long L, or with rppd source degeneration.
-     - Not built yet. The noise bench at the binding corners (section Benches and figures) and the factor-of-2 comparison of predicted and simulated figures (section The sizing problem).
+     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.585 pA/rtHz with the gold load at ss_rbcs. ``make compare`` holds the predicted noise to the bench.
    * - 4
      - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
      - medium
      - The current is budgeted at res_bcs, 60 C and 3.6 V with the start-up branch included, which gives about 47 uA typical. That case joins the crossings for the supply and noise rows.
-     - Not built yet. The supply bench at the binding corners (section Benches and figures) and the crossings run (section Corners). That section still names only the shortest bench, which case 2 below widens.
+     - Partly. The sizing budgets the supply at res_bcs, 60 C and 3.6 V (54 uA for rf100k), and the supply bench gives 47.9 uA at ss_rbcs. The crossings run (section Corners) is not built yet, so the 60 C figure is scaled, not simulated.
    * - 5
      - With a 25 mV VGS step, linear interpolation is 5 to 6.6 % off in ID and gm in weak inversion, 2.7 % at the pair's point and 14 % between L = 5 and 10 um. The planned 1 % table test fails off the grid.
      - medium
      - A 10 mV VGS step, interpolation of log(ID) and log(L), lookups on the branch above the gm/ID peak, and test points off the grid (L = 1.25 and 7.5 um).
-     - Not built yet. The table test against a direct ngspice operating point, both devices at three bias points (section gm/ID tables).
+     - Yes. ``make gmid-check`` holds the tables at twelve points off the grid at tt, ss and ff (see Later changes).
    * - 6
      - The TIA's input impedance (near 4 kOhm and inductive at 1 MHz) makes Zt depend on the load. With Cf, abs(Zt)/Rf at 1 MHz is 0.82 with gold and 0.99 with Pt-black, so a closed-loop model meets 5 % on one load at most.
      - medium
@@ -66,7 +66,7 @@ Findings of the first review
 Cases from a second review
 --------------------------
 
-A second review read the plan and the specification and simulated nothing. It raised four cases, and we worked each one from the architecture's budgets, the gold law and the kit's corner libraries. Our figures below come from that calculation and were not simulated either. The op-amp is taken as a single pole with GBW = gm1 / (2 pi Cc), and Cf sits across Rf. All four cases hold.
+A second review read the plan and the specification and simulated nothing. It raised four cases, and we worked each one from the architecture's budgets, the gold law and the kit's corner libraries. The figures in this section's tables come from that calculation, and the last column names what now covers each case. The op-amp is taken as a single pole with GBW = gm1 / (2 pi Cc), and Cf sits across Rf. All four cases hold.
 
 .. list-table::
    :header-rows: 1
@@ -81,22 +81,22 @@ A second review read the plan and the specification and simulated nothing. It ra
      - No TIA bench checks that the self-biased loop starts. Every bench starts from a DC operating point, which can find the conducting state of the beta multiplier even when the start-up branch fails. The temperature monitor has a start-up bench and the TIA has none.
      - high
      - A TIA transient bench ramps vdd from 0 V with every node at 0, slowly enough that coupling through device capacitance cannot start the loop. It runs at every corner, at 0 and 60 C and 3.0 V, and fails unless the supply current and v(out) reach their operating-point values.
-     - Not built yet. The row ``startup`` of our own in the TIA sign-off configuration holds it, and stays on the pending list until the bench exists (section Benches and figures).
+     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off it reads 0 at 0 C. That fault's sign-off entry waits on the layout, because the row's extracted item fails until then.
    * - 2
      - The crossings run only the shortest bench, which can't see bandwidth, stability or noise. A design at the GBW floor at ff_rwcs loses GBW to the larger Cc of cap_wcs, and at mos_ss with res_wcs and cap_wcs its gold bandwidth falls below the 1 MHz row.
      - medium
      - The ac, loop, noise and supply benches run at every crossing, each figure held to its limit. The sizing evaluates bandwidth with Cc and Cf at cap_wcs.
-     - Not built yet. The crossings run (section Corners) and the sizing's constraints (section The sizing problem).
+     - Partly. The sizing holds bandwidth at cap_wcs and phase margin at cap_bcs. The crossings run (section Corners) is not built yet.
    * - 3
      - The Zt error figure is signed, and its row has only a maximum of 2 %. Finite loop gain makes abs(Zt) smaller than Rf, so 90 kOhm at Rf = 100 kOhm prints -10 and passes. The monitor's slope error has only a maximum too, and the plan leaves its sign open.
      - medium
      - Both figures become absolute values, ``100*abs(abs(Zt)/Rf - 1)`` for Zt and likewise for the slope. The limits stay as they are.
-     - Not built yet. A test of the ac bench with a low-gain stand-in for ``tia`` must print 10, and the ptat bench gets the same test with a slope 10 % low (sections Benches and figures and The temperature monitor).
+     - Partly. The ac bench prints the absolute value. The monitor's slope figure is not built yet (section The temperature monitor).
    * - 4
      - Nothing sizes or tests the output stage for the 40 mV drive. At 1 MHz with the gold load the output's peak current can exceed the standing current that the sizing gives the second stage, and the PMOS current-source load can source no more than that, so the output clips.
      - medium
      - A sizing constraint puts the second stage's standing current at res_wcs above the peak current for 40 mV at 1 MHz with the gold load, and the tail current above Cc times the slew rate. A transient bench compares the output's fundamental with the AC result at each corner.
-     - Not built yet. The sizing's constraints (section The sizing problem) and the row ``drive_au`` of our own in the TIA sign-off configuration, which stays on the pending list until its transient bench exists (section Benches and figures).
+     - Yes on the schematic. The sizing holds the second stage's current at 1.15 times the peak, and the drive bench's fundamental lies within 0.53 % of the AC result at every corner (row ``drive_au`` of our own).
 
 Case 2 in numbers
 ~~~~~~~~~~~~~~~~~

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from mictra import charts, electrode, gmid, loadcheck, lookup, netlist, opcheck, record
+from mictra import charts, compare, electrode, gmid, loadcheck, lookup, netlist, opcheck, record, sizing_kit, tia
 
 
 def main(argv=None):
@@ -12,6 +12,10 @@ def main(argv=None):
     cells = commands.add_parser("netlist", help="render the cell schematics of a chip")
     cells.add_argument("spec", help="spec file, such as specs/rf100k.toml")
     cells.add_argument("--out", help="folder for the netlists (default build/CHIP)")
+    sizing = commands.add_parser("size", help="size the TIA of a chip and predict its figures")
+    sizing.add_argument("spec", help="spec file, such as specs/rf100k.toml")
+    sizing.add_argument("--out", help="sizing output (default build/CHIP/tia.json)")
+    sizing.add_argument("--tables", default="build/gmid", help="folder of the tt, ss and ff gm/ID tables")
     tables = commands.add_parser("gmid", help="simulate the gm/ID tables of the hv MOS devices")
     tables.add_argument("--corner", action="append", choices=gmid.CORNERS,
                         help="MOS corner, may be repeated (default all five)")
@@ -32,6 +36,10 @@ def main(argv=None):
     load_check.add_argument("--constants", default=str(electrode.CONSTANTS))
     load_check.add_argument("--loads", default=str(electrode.LOADS))
     load_check.add_argument("--runs", default=str(loadcheck.RUNS), help="folder for the ngspice runs")
+    side = commands.add_parser("compare", help="predicted figures beside the schematic's simulated ones at tt")
+    side.add_argument("--sizes", default="build/rf100k/tia.json", help="the sizing's output")
+    side.add_argument("--config", default="signoff/tia.toml")
+    side.add_argument("--out", default="build/rf100k/compare", help="folder for the runs")
     arguments = parser.parse_args(argv)
 
     try:
@@ -39,6 +47,11 @@ def main(argv=None):
             out = arguments.out or f"build/{record.load(arguments.spec)['chip']}"
             for path in netlist.render(arguments.spec, out):
                 print(f"wrote {path}")
+        elif arguments.command == "size":
+            out = arguments.out or f"build/{record.load(arguments.spec)['chip']}/tia.json"
+            result = tia.write(arguments.spec, out, arguments.tables)
+            print(tia.summary(result))
+            print(f"wrote {out}")
         elif arguments.command == "gmid":
             for corner in arguments.corner or gmid.CORNERS:
                 print(f"wrote {gmid.build(corner, arguments.out)}")
@@ -50,6 +63,12 @@ def main(argv=None):
             print(f"worst: {worst.point.device} {worst.point.region} {worst.quantity} "
                   f"{worst.error_pct:+.3f} % against {worst.limit_pct:g} %")
             print(f"gm/ID table check: {len(rows) - len(failed)} of {len(rows)} passed")
+            return 1 if failed else 0
+        elif arguments.command == "compare":
+            rows = compare.compare(arguments.sizes, arguments.config, arguments.out)
+            print(compare.report(rows))
+            failed = [row for row in rows if not row.passed]
+            print(f"prediction against simulation: {len(rows) - len(failed)} of {len(rows)} within a factor of 2")
             return 1 if failed else 0
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
@@ -66,8 +85,9 @@ def main(argv=None):
             failed = [row for row in rows if not row.passed]
             print(f"electrode load check: {len(rows) - len(failed)} of {len(rows)} passed")
             return 1 if failed else 0
-    except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError,
-            electrode.ElectrodeError, loadcheck.LoadCheckError) as error:
+    except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError, electrode.ElectrodeError,
+            loadcheck.LoadCheckError, compare.CompareError, tia.SizingError, sizing_kit.KitError,
+            tia.model.ModelError) as error:
         print(f"mictra: {error}", file=sys.stderr)
         return 1
     return 0

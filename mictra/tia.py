@@ -1,0 +1,1208 @@
+"""Sizing of the TIA: the spec's rows, their floors, the figures over the corners, and the optimiser.
+
+`mictra size` reads a chip's spec file and the tt, ss and ff gm/ID tables, fixes the bias branch
+and the resistor array, and lets scipy choose the op-amp's currents, inversion levels, lengths,
+Cc, Cf and Rz so that the supply current at the worst allowed case is least while every row holds
+with a margin at the three binding corners. The sizes are then rounded to the drawing grid, every
+figure is predicted again from direct table lookups, and the result is written to tia.json.
+"""
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, differential_evolution, minimize
+
+from mictra import electrode, lookup, record, sizing_kit
+from mictra import sizing_model as model
+from mictra.sizing_model import Bias, Device
+
+REPO = Path(__file__).resolve().parent.parent
+LIMITS = REPO / "signoff" / "tia.limits.toml"
+CONSTANTS = REPO / "benches" / "loads" / "constants.toml"
+TABLES = REPO / "build" / "gmid"
+
+GRID_UM = 0.005
+MAX_FINGER_UM = 25.0
+MIN_FINGER_UM = 0.3
+CMIM_MIN_SIDE_UM = 1.14
+RPPD_MIN_LENGTH_UM = 0.5
+RZ_WIDTH_UM = 1.0
+WIRING_F = 50e-15
+DIGITS = 5
+
+# binding corners: MOS table, resistor corner
+CORNERS = {"tt": ("tt", "res_typ"), "ss_rbcs": ("ss", "res_bcs"), "ff_rwcs": ("ff", "res_wcs")}
+LOADS = ("pt", "au")
+WORST_RES = "res_bcs"
+WORST_TEMP_C = 60.0
+WORST_VDD = 3.6
+
+# bias branch
+BIAS_K = 8
+BIAS_TARGET_A = 2e-6
+BIAS_NMOS_LENGTH_UM = 2.0
+BIAS_NMOS_GMID = 20.0
+BIAS_PMOS_LENGTH_UM = 2.0
+BIAS_PMOS_GMID = 8.0
+
+# start-up
+START_PULL_WIDTH_UM = 0.3
+START_PULL_LENGTH_UM = 20.0
+START_SENSE_LENGTH_UM = 1.0
+START_SENSE_FACTOR = 3.0
+START_KICK_LOW_V = 0.25
+START_KICK = (1.0, 1.0)
+
+# A direct operating point of the kit's model gives 1.27 times the 10 um table's current for the
+# 0.3 um wide pull-up stack at tt, ss and ff alike (narrow-width effect), so the table is scaled.
+START_PULL_NARROW = 1.27
+
+# The surrogate's pair biases its drain at vref + VSG - 1 V, a typical mirror VGS. The direct
+# evaluation uses the mirror's own VGS.
+MIRROR_VGS_GUESS = 1.0
+WINDOWS = {"pair": (0.7, 1.6), "mirror": (0.45, 2.5), "second": (0.45, 1.6)}
+LENGTHS = {"pair": (1.0, 5.0), "mirror": (2.0, 20.0), "second": (0.5, 2.0)}
+TABLE_DEVICE = {"pair": "pch", "mirror": "nch", "second": "nch"}
+SOURCE_GRID_V = np.arange(0.1, 2.31, 0.05)
+
+# row kinds: figure in `predicted`, bound, sensible range of the limit, margin (scale or add)
+ROW_KINDS = {
+    "zt": ("zt_error_pct", "max", (0.0, 100.0), ("scale", 0.8)),
+    "bw": ("bw_mhz", "min", (0.0, 1000.0), ("scale", 1.1)),
+    "pm": ("pm_deg", "min", (0.0, 90.0), ("add", 5.0)),
+    "noise": ("in_pa", "max", (0.0, 100.0), ("scale", 0.98)),
+    "idd": ("idd_ua", "max", (0.0, 1000.0), ("scale", 0.95)),
+    "offset": ("vos_mv", "max", (0.0, 1000.0), ("scale", 0.8)),
+    "area": ("area_um2", "max", (0.0, 1e7), ("scale", 0.9)),
+    "psrr": ("psrr_db", "min", (0.0, 200.0), ("add", 2.0)),
+}
+# The cap corners are margins of their own, so their rows only get a cushion for the rounding
+# to the grid and the surrogate's error.
+CAP_BW_MARGIN = 1.06
+CAP_PM_MARGIN_DEG = 2.5
+DRIVE_MARGIN = 1.15
+
+# The second pole stays above twice the Pt-black loop crossover, as budgeted, so that the
+# margin does not rest on a zero that cancels it.
+SECOND_POLE_RATIO = 2.0
+SLEW_MARGIN = 1.15
+HEADROOM_V = 0.1
+NOISE_OBJECTIVE_WEIGHT = 10.0
+
+# optimiser
+SLSQP_ITERATIONS = 60
+SLSQP_STEP = 1e-4
+SLSQP_TOLERANCE = 1e-6
+SLSQP_STALL = 4
+
+# SLSQP ends within about 1e-3 of its constraints, on either side, so it is asked for a little
+# more than each target and the answer is the best evaluated point that meets the targets.
+SLSQP_BUFFER = 0.005
+DE_SEED = 20240611
+DE_GENERATIONS = 20
+DE_POPULATION = 5
+FEASIBLE = -1e-6
+
+# variables: name, least, greatest, log
+VARIABLES = (
+    ("tail_ua", 8.0, 60.0, False),
+    ("pair_inversion", -3.0, 0.3, False),
+    ("pair_length_um", 1.0, 5.0, True),
+    ("mirror_inversion", -2.0, 1.8, False),
+    ("mirror_length_um", 2.0, 20.0, True),
+    ("load_ua", 5.0, 50.0, False),
+    ("second_inversion", -2.0, 1.0, False),
+    ("second_length_um", 0.5, 2.0, True),
+    ("cc_pf", 0.3, 5.0, True),
+    ("cf_pf", 0.05, 2.0, True),
+    ("rz_kohm", 0.2, 50.0, True),
+)
+START = {"tail_ua": 25.0, "pair_inversion": -1.4, "pair_length_um": 1.5, "mirror_inversion": 0.6,
+         "mirror_length_um": 10.0, "load_ua": 17.0, "second_inversion": 0.0, "second_length_um": 0.7,
+         "cc_pf": 1.6, "cf_pf": 0.3, "rz_kohm": 5.0}
+
+
+class SizingError(ValueError):
+    pass
+
+
+def snap(value_um, least=0.0):
+    """Nearest point of the 5 nm grid, not below `least`."""
+    return round(max(round(value_um / GRID_UM) * GRID_UM, least), 3)
+
+
+def significant(value, digits=DIGITS):
+    if value is None or not math.isfinite(value):
+        return None
+    return float(f"{value:.{digits}g}")
+
+
+# spec rows
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    kind: str
+    load: str
+    figure: str
+    bound: str
+    limit: float
+
+    def target(self):
+        """The limit with the optimiser's margin."""
+        mode, value = ROW_KINDS[self.kind][3]
+        return self.limit * value if mode == "scale" else self.limit + (value if self.bound == "min" else -value)
+
+    def slack(self, value, target=None):
+        """Normalised distance inside the target, negative where it fails."""
+        target = self.target() if target is None else target
+        scale = abs(self.limit) or 1.0
+        return (target - value) / scale if self.bound == "max" else (value - target) / scale
+
+    def passes(self, value):
+        return value <= self.limit if self.bound == "max" else value >= self.limit
+
+
+def worst_of(values, bound):
+    """The key and value of the worse entry: the greatest against a max, the least against a min."""
+    if not values:
+        raise SizingError("no values to pick the worst of")
+    pick = max if bound == "max" else min
+    key = pick(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def bench_name(figure, load):
+    """The bench's name of a figure for one load, such as zt_error_pt_pct."""
+    head, unit = figure.rsplit("_", 1)
+    return f"{head}_{load}_{unit}"
+
+
+def _split(name):
+    kind, _, load = name.partition("_")
+    return kind, load or None
+
+
+def locked_figures(path=LIMITS):
+    """Each locked row's bench figure, such as ac.zt_error_pt_pct."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"locked limits {path} can't be read: {error}") from error
+    return {entry.get("name"): entry.get("figure") for entry in data.get("spec", [])}
+
+
+def read_rows(checked, limits_path=LIMITS):
+    """The spec's rows, already held to the locked limits by the record reader, with their figures."""
+    figures = locked_figures(limits_path)
+    rows = {}
+    for name, (bound, value) in checked.items():
+        kind, load = _split(name)
+        if kind not in ROW_KINDS or (kind != "area" and load not in LOADS):
+            raise SizingError(f"row '{name}' has no figure in the sizing")
+        figure, kind_bound, (least, greatest), _ = ROW_KINDS[kind]
+        expected = figure if load is None else bench_name(figure, load)
+        if str(figures.get(name)).split(".")[-1] != expected or kind_bound != bound:
+            raise SizingError(f"row '{name}': the locked figure {figures.get(name)} ({bound}) is not the "
+                              f"sizing's {expected} ({kind_bound})")
+        if not least < value <= greatest:
+            raise SizingError(f"row '{name}': {bound} = {value:g} is outside {least:g} to {greatest:g}")
+        rows[name] = Row(name, kind, load, figure, bound, value)
+    return rows
+
+
+# chip and fixed parts
+
+@dataclass(frozen=True)
+class Chip:
+    name: str
+    kit: str
+    rf_ohm: float
+    vdd: float
+    vref: float
+    load_pf: float
+    segment_width_um: float
+    rf_segments: int
+
+
+@dataclass(frozen=True)
+class Fixed:
+    """Parts that the optimiser does not move: resistor array, bias branch and start-up."""
+    segment_length_um: float
+    bias_segments: int
+    order: str
+    unit_width_um: float
+    pmos_width_um: float
+    sense_width_um: float
+
+
+def read_chip(spec):
+    """The chip's fields and its rows from the spec file."""
+    size = record.load(spec)
+    order = size["size.rnet.order"]
+    chip = Chip(size["chip"], size["kit"], size["rf_ohm"], size["vdd"], size["vref"], size["load_pf"],
+                size["size.rnet.segment_width_um"], order.count("R"))
+    if "rows" not in size:
+        raise SizingError(f"{spec} is not a spec file with rows")
+    return chip, size["rows"]
+
+
+def interleave(rf_segments, bias_segments):
+    """Rf and bias segments with the bias ones spread evenly and mirror-symmetric."""
+    total = rf_segments + bias_segments
+    places = set()
+    for k in range(bias_segments // 2):
+        place = int((k + 0.5) * total / bias_segments)
+        places.update({place, total - 1 - place})
+    if bias_segments % 2:
+        places.add(total // 2)
+    if len(places) != bias_segments:
+        raise SizingError(f"can't spread {bias_segments} bias segments among {rf_segments} of Rf")
+    return "".join("B" if i in places else "R" for i in range(total))
+
+
+def electrodes(constants=CONSTANTS):
+    """Impedance functions of the Pt-black and gold electrodes."""
+    try:
+        point, law = electrode.load_constants(constants)
+    except electrode.ElectrodeError as error:
+        raise SizingError(str(error)) from error
+    return {"pt": electrode.fit_pt_black(point).model.impedance, "au": law.impedance}
+
+
+def dc_gain(chip_rf, load, impedance):
+    """Noise gain at DC, which scales the offset at the output."""
+    # The Pt-black model has a series capacitor, so no DC flows in it. The gold ladder levels off
+    # below 10 Hz near the law's real part there, which is taken as its DC resistance.
+    if load == "pt":
+        return 1.0
+    return 1 + chip_rf / float(np.real(impedance(np.array([10.0])))[0])
+
+
+# bias branch
+
+@dataclass(frozen=True)
+class BiasPoint:
+    unit: float
+    k: float
+    vgs_unit: float
+    vsg_pmos: float
+
+
+def weak_slope(table, length_um):
+    """Slope factor n from the peak gm/ID of a device."""
+    _, curve = table.gmid_curve(length_um=length_um, vds=0.6, vsb=0.0)
+    return 1 / (np.nanmax(curve) * thermal_voltage())
+
+
+def thermal_voltage(temp_c=sizing_kit.T_NOMINAL_C):
+    return sizing_kit.BOLTZMANN * (temp_c + sizing_kit.KELVIN) / sizing_kit.CHARGE
+
+
+DIODE = Bias(vds=lambda vgs: vgs, vsb=lambda vgs: 0.0)
+
+
+def pmos_vsg(pch, width_um, current):
+    """VSG of the bias pmos diode at a current."""
+    return model.vgs_for_density(pch, BIAS_PMOS_LENGTH_UM, current / width_um, DIODE, (0.2, 3.0))
+
+
+def solve_bias(tables, fixed, rbias, vdd):
+    """Operating point of the beta multiplier from the tables."""
+    nch, pch = tables["nch"], tables["pch"]
+
+    def branches(vgs_unit):
+        unit = nch.lookup("ID", length_um=BIAS_NMOS_LENGTH_UM, vgs=vgs_unit, vds=vgs_unit, vsb=0.0,
+                          width_um=fixed.unit_width_um)
+        k = unit
+        for _ in range(3):
+            vsg = pmos_vsg(pch, fixed.pmos_width_um, k)
+            ratio = (pch.lookup("ID", length_um=BIAS_PMOS_LENGTH_UM, vgs=vsg, vds=vdd - vgs_unit, vsb=0.0)
+                     / pch.lookup("ID", length_um=BIAS_PMOS_LENGTH_UM, vgs=vsg, vds=vsg, vsb=0.0))
+            k = unit / ratio
+        return unit, k, vsg
+
+    def error(vgs_unit):
+        unit, k, vsg = branches(vgs_unit)
+        drop = k * rbias
+        if drop >= 1.5 or vgs_unit - drop <= 0:
+            return -k
+        return nch.lookup("ID", length_um=BIAS_NMOS_LENGTH_UM, vgs=vgs_unit - drop, vds=vdd - vsg - drop,
+                          vsb=drop, width_um=BIAS_K * fixed.unit_width_um) - k
+
+    low = 0.36
+    if error(low) <= 0:
+        raise SizingError("the beta multiplier's K device carries less than the unit device at its lowest bias")
+    high = low
+    while error(high) > 0:
+        high += 0.02
+        if high > 1.5:
+            raise SizingError("the beta multiplier finds no operating point below 1.5 V on nbias")
+    vgs_unit = brentq(error, high - 0.02, high, xtol=1e-7)
+    unit, k, vsg = branches(vgs_unit)
+    return BiasPoint(unit, k, vgs_unit, vsg)
+
+
+def start_current(pch, vdd):
+    """Static current of the two series pull-up pmos, as one device of twice the length."""
+    # The table stops at 3.3 V, so a higher supply scales the saturated current by the square law,
+    # which is an upper bound for this long device.
+    vgs = min(vdd, 3.3)
+    point = dict(length_um=START_PULL_LENGTH_UM, vgs=vgs, vds=vgs, vsb=0.0)
+    current = 0.5 * pch.lookup("ID", width_um=START_PULL_WIDTH_UM, **point) * START_PULL_NARROW
+    threshold = pch.lookup("VT", **point)
+    return current * ((vdd - threshold) / (vgs - threshold)) ** 2
+
+
+def temperature_factor(kit, fixed, chip, temp_c):
+    """Bias current at temp_c against 27 C, as VT ln K / Rbias with the kit's rppd temperature terms."""
+    def rbias(temp):
+        return kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, WORST_RES, temp)
+
+    return (thermal_voltage(temp_c) / thermal_voltage()) * rbias(sizing_kit.T_NOMINAL_C) / rbias(temp_c)
+
+
+def design_fixed(chip, kit, tables):
+    """Resistor array, bias branch and start-up sense device for the chip."""
+    segment = kit.rppd.length(chip.rf_ohm / chip.rf_segments, chip.segment_width_um)
+    segment = snap(segment, RPPD_MIN_LENGTH_UM)
+    resistance = kit.rppd.resistance(chip.segment_width_um, segment)
+    nch, pch = tables["tt"]["nch"], tables["tt"]["pch"]
+
+    # bias segments that bring n VT ln K / Rbias nearest the target
+    numerator = weak_slope(nch, BIAS_NMOS_LENGTH_UM) * thermal_voltage() * math.log(BIAS_K)
+    bias_segments = min(range(1, 4 * chip.rf_segments + 1),
+                        key=lambda count: abs(numerator / (count * resistance) - BIAS_TARGET_A))
+    estimate = numerator / (bias_segments * resistance)
+
+    unit = nch.at_gmid(BIAS_NMOS_GMID, length_um=BIAS_NMOS_LENGTH_UM, vds=0.6, vsb=0.0, quantities=("ID",))
+    pmos = pch.at_gmid(BIAS_PMOS_GMID, length_um=BIAS_PMOS_LENGTH_UM, vds=1.0, vsb=0.0, quantities=("ID",))
+    fixed = Fixed(segment, bias_segments, interleave(chip.rf_segments, bias_segments),
+                  drawn_width(estimate / unit["ID"] * nch.width_um),
+                  drawn_width(estimate / pmos["ID"] * pch.width_um), 0.0)
+
+    # the sense device holds kick low against the pull-up with margin at the weakest corner
+    pull = max(start_current(tables[mos]["pch"], WORST_VDD) for mos, _ in CORNERS.values())
+    needed = 0.0
+    for mos, res in CORNERS.values():
+        rbias = bias_segments * kit.rppd.resistance(chip.segment_width_um, segment, res)
+        point = solve_bias(tables[mos], fixed, rbias, chip.vdd)
+        per_um = tables[mos]["nch"].lookup("ID", length_um=START_SENSE_LENGTH_UM, vgs=point.vgs_unit,
+                                           vds=START_KICK_LOW_V, vsb=0.0) / nch.width_um
+        needed = max(needed, START_SENSE_FACTOR * pull / per_um)
+    return replace(fixed, sense_width_um=drawn_width(needed + GRID_UM))
+
+
+# operating points per corner
+
+class Sources:
+    """The pmos current sources (tail, load) at the bias pmos's VSG, against their VSD."""
+
+    def __init__(self, pch, vsg):
+        self.pch = pch
+        self.vsg = vsg
+        self.diode = pch.lookup("ID", length_um=BIAS_PMOS_LENGTH_UM, vgs=vsg, vds=vsg, vsb=0.0)
+        rows = [self._exact(vsd) for vsd in SOURCE_GRID_V]
+        self.grid = np.array([[getattr(point, field) for field in model.OperatingPoint.__dataclass_fields__]
+                              + [ratio] for point, ratio in rows])
+
+    def _exact(self, vsd):
+        bias = Bias(vds=lambda vgs: vsd, vsb=lambda vgs: 0.0)
+        values, density = model.lookup_at_vgs(self.pch, BIAS_PMOS_LENGTH_UM, self.vsg, bias)
+        return model.operating_point(values, density), density * self.pch.width_um / self.diode
+
+    def point(self, vsd, exact):
+        """Operating point and current against the diode's at a VSD."""
+        if exact:
+            return self._exact(vsd)
+        if not SOURCE_GRID_V[0] <= vsd <= SOURCE_GRID_V[-1]:
+            raise model.ModelError(f"pmos source at VSD = {vsd:.3g} V is outside the grid")
+        row = [float(np.interp(vsd, SOURCE_GRID_V, column)) for column in self.grid.T]
+        return model.OperatingPoint(*row[:-1]), row[-1]
+
+
+@dataclass
+class Context:
+    """Everything about one corner that the op-amp's sizes don't change."""
+    name: str
+    mos: str
+    res: str
+    tables: object
+    vdd: float
+    bias: BiasPoint
+    sources: Sources
+    surrogates: dict
+    rf: float
+    rf_capacitance: float
+    pull: float
+
+
+def role_bias(role, chip, mirror_vgs=MIRROR_VGS_GUESS):
+    if role == "pair":
+        return Bias(vds=lambda vgs: chip.vref + vgs - mirror_vgs, vsb=lambda vgs: chip.vdd - chip.vref - vgs)
+    if role == "mirror":
+        return DIODE
+    return Bias(vds=lambda vgs: chip.vref, vsb=lambda vgs: 0.0)
+
+
+def make_context(name, mos, res, tables, chip, kit, fixed, vdd):
+    corner = tables[mos]
+    rbias = fixed.bias_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, res)
+    bias = solve_bias(corner, fixed, rbias, vdd)
+    surrogates = {role: model.Surrogate(corner[TABLE_DEVICE[role]], LENGTHS[role], role_bias(role, chip),
+                                        WINDOWS[role]) for role in LENGTHS}
+    return Context(name, mos, res, corner, vdd, bias, Sources(corner["pch"], bias.vsg_pmos), surrogates,
+                   chip.rf_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, res),
+                   chip.rf_segments * kit.rppd.capacitance(chip.segment_width_um, fixed.segment_length_um),
+                   start_current(corner["pch"], vdd))
+
+
+def device_point(context, chip, role, length_um, density, exact, mirror_vgs=MIRROR_VGS_GUESS):
+    if not exact:
+        return context.surrogates[role].point(length_um, density)
+    table = context.tables[TABLE_DEVICE[role]]
+    return model.direct_point(table, length_um, density, role_bias(role, chip, mirror_vgs), WINDOWS[role])
+
+
+# design
+
+@dataclass(frozen=True)
+class Design:
+    pair_width_um: float
+    pair_length_um: float
+    pair_fingers: int
+    mirror_width_um: float
+    mirror_length_um: float
+    second_width_um: float
+    second_length_um: float
+    tail_width_um: float
+    load_width_um: float
+    cc_side_um: float
+    cf_side_um: float
+    rz_length_um: float
+
+
+@dataclass(frozen=True)
+class Operation:
+    pair: Device
+    mirror: Device
+    mirror_out: Device
+    second: Device
+    tail: Device
+    load: Device
+    unit: float
+    k: float
+    pull: float
+
+    @property
+    def supply(self):
+        return self.unit + self.k + self.tail.current + self.load.current + self.pull
+
+
+def operate(design, context, chip, fixed, exact):
+    """Currents and operating points of the op-amp's devices at one corner."""
+    per_um = context.bias.k / fixed.pmos_width_um
+    vsg = MIRROR_VGS_GUESS
+    for _ in range(2):
+        tail_point, tail_ratio = context.sources.point(chip.vdd - chip.vref - vsg, exact)
+        tail_current = per_um * design.tail_width_um * tail_ratio
+        pair_point = device_point(context, chip, "pair", design.pair_length_um,
+                                  tail_current / 2 / design.pair_width_um, exact)
+        vsg = pair_point.vgs
+    mirror_point = device_point(context, chip, "mirror", design.mirror_length_um,
+                                tail_current / 2 / design.mirror_width_um, exact)
+    if exact:
+        pair_point = device_point(context, chip, "pair", design.pair_length_um,
+                                  tail_current / 2 / design.pair_width_um, exact, mirror_point.vgs)
+    load_point, load_ratio = context.sources.point(chip.vdd - chip.vref, exact)
+    load_current = per_um * design.load_width_um * load_ratio
+    second_point = device_point(context, chip, "second", design.second_length_um,
+                                load_current / design.second_width_um, exact)
+
+    # The mirror's output device sits at the second stage's VGS, not at its own. The surrogate
+    # takes the diode's values for it.
+    output_point = mirror_point
+    if exact:
+        bias = Bias(vds=lambda vgs: second_point.vgs, vsb=lambda vgs: 0.0)
+        values, density = model.lookup_at_vgs(context.tables["nch"], design.mirror_length_um, mirror_point.vgs, bias)
+        output_point = model.operating_point(values, density)
+    return Operation(
+        Device(pair_point, design.pair_width_um, tail_current / 2),
+        Device(mirror_point, design.mirror_width_um, tail_current / 2),
+        Device(output_point, design.mirror_width_um, tail_current / 2),
+        Device(second_point, design.second_width_um, load_current),
+        Device(tail_point, design.tail_width_um, tail_current),
+        Device(load_point, design.load_width_um, load_current),
+        context.bias.unit, context.bias.k, context.pull)
+
+
+def amplifier(operation, design, context, chip, kit, cap="cap_typ"):
+    """Small-signal elements at one corner, the cmim at the given capacitor corner."""
+    return model.Amplifier(
+        pair=operation.pair, mirror=operation.mirror, mirror_out=operation.mirror_out, second=operation.second,
+        load=operation.load, tail=operation.tail, rf=context.rf, rf_capacitance=context.rf_capacitance,
+        cf=kit.cmim.capacitance(design.cf_side_um, design.cf_side_um, cap),
+        cc=kit.cmim.capacitance(design.cc_side_um, design.cc_side_um, cap),
+        rz=kit.rppd.resistance(RZ_WIDTH_UM, design.rz_length_um, context.res),
+        rz_capacitance=kit.rppd.capacitance(RZ_WIDTH_UM, design.rz_length_um),
+        load_capacitance=chip.load_pf * 1e-12, wiring_capacitance=WIRING_F)
+
+
+def area(design, chip, fixed, kit):
+    """Block area: devices, cmim and rppd with the layout overhead factor."""
+    mos = model.mos_area
+    pair_unit = design.pair_width_um / 2
+    fingers = max(design.pair_fingers, 1)
+    parts = [
+        4 * mos(pair_unit, design.pair_length_um, fingers),
+        2 * mos(pair_unit / fingers, design.pair_length_um, 1),
+        2 * mos(design.mirror_width_um, design.mirror_length_um, _fingers(design.mirror_width_um)),
+        mos(design.second_width_um, design.second_length_um, _fingers(design.second_width_um)),
+        mos(design.tail_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.tail_width_um)),
+        mos(design.load_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.load_width_um)),
+        mos(fixed.unit_width_um, BIAS_NMOS_LENGTH_UM, _fingers(fixed.unit_width_um)),
+        mos(BIAS_K * fixed.unit_width_um, BIAS_NMOS_LENGTH_UM, BIAS_K * _fingers(fixed.unit_width_um)),
+        2 * mos(fixed.pmos_width_um, BIAS_PMOS_LENGTH_UM, _fingers(fixed.pmos_width_um)),
+        2 * mos(START_PULL_WIDTH_UM, START_PULL_LENGTH_UM, 1),
+        mos(fixed.sense_width_um, START_SENSE_LENGTH_UM, _fingers(fixed.sense_width_um)),
+        mos(*START_KICK, 1),
+        model.cmim_area(design.cc_side_um, design.cc_side_um),
+        model.cmim_area(design.cf_side_um, design.cf_side_um),
+        model.rppd_area(RZ_WIDTH_UM, design.rz_length_um),
+        (chip.rf_segments + fixed.bias_segments + 2) * model.rppd_area(chip.segment_width_um, fixed.segment_length_um),
+    ]
+    return model.OVERHEAD * sum(parts)
+
+
+def _fingers(width_um):
+    return max(1, math.ceil(width_um / MAX_FINGER_UM - 1e-9))
+
+
+def drawn_width(width_um):
+    """Total width with every finger on the grid, and as many fingers as the width itself asks."""
+    count = _fingers(width_um)
+    finger = snap(width_um / count, MIN_FINGER_UM)
+    while _fingers(count * finger) != count:
+        finger = round(finger + GRID_UM, 3)
+    return round(count * finger, 3)
+
+
+# figures
+
+def corner_figures(design, context, chip, fixed, kit, loads, exact):
+    """Every figure at one corner for both loads, and the operating point behind them."""
+    operation = operate(design, context, chip, fixed, exact)
+    amp = amplifier(operation, design, context, chip, kit)
+    high = amplifier(operation, design, context, chip, kit, "cap_wcs")
+    low = amplifier(operation, design, context, chip, kit, "cap_bcs")
+    sigma = model.offset_sigma(operation.pair, operation.mirror, design.pair_length_um,
+                               design.mirror_length_um, kit.pelgrom)
+    figures = {}
+    for load, impedance in loads.items():
+        network = model.Network(amp, impedance, refine=exact)
+        ugf, pm = network.crossing()
+        noise, shares = model.input_noise(network)
+        figures[load] = {
+            "zt_error_pct": model.zt_error_pct(network),
+            "bw_mhz": network.bandwidth() / 1e6,
+            "pm_deg": pm,
+            "ugf_mhz": ugf / 1e6,
+            "in_pa": noise * 1e12,
+            "idd_ua": operation.supply * 1e6,
+            "vos_mv": 3 * sigma * dc_gain(amp.rf, load, impedance) * 1e3,
+            "psrr_db": model.psrr_db(network),
+            "bw_cap_wcs_mhz": model.Network(high, impedance, exact).bandwidth() / 1e6,
+            "pm_cap_bcs_deg": model.Network(low, impedance, exact).crossing()[1],
+            "_shares": shares,
+        }
+        if load == "au":
+            swing, peak = model.drive(network)
+        if exact:
+            figures[load].update({
+                "gbw_mhz": model.gbw_hz(amp) / 1e6,
+                "p2_mhz": model.second_pole_hz(amp) / 1e6,
+                "zero_mhz": model.zero_hz(amp) / 1e6,
+                "cin_pf": model.input_capacitance(amp) * 1e12,
+                "beta_1mhz": model.feedback_factor(amp, impedance),
+                "beta_open_1mhz": model.feedback_factor(amp, impedance, with_capacitance=False),
+                "en_nv": model.input_voltage_noise(amp) * 1e9,
+                "zt_ohm": abs(network.zt()),
+                "rf_ohm": amp.rf,
+            })
+    circuit = {
+        "p2_mhz": model.second_pole_hz(amp) / 1e6,
+        "drive_peak_ua": peak * 1e6,
+        "drive_swing_v": swing,
+        "slew_ua": amp.cc * 2 * math.pi * model.DRIVE_HZ * swing * 1e6,
+        "headroom": headroom(operation, chip, context.vdd, swing),
+    }
+    return operation, amp, figures, circuit
+
+
+def headroom(operation, chip, vdd, swing):
+    """Saturation margins in volts: tail, pair, mirror output, second stage and load at the output's extremes."""
+    vsg = operation.pair.point.vgs
+    return {
+        "tail": vdd - chip.vref - vsg - operation.tail.point.vdsat,
+        "pair": chip.vref + vsg - operation.mirror.point.vgs - operation.pair.point.vdsat,
+        "mirror": operation.second.point.vgs - operation.mirror.point.vdsat,
+        "second": chip.vref - swing - operation.second.point.vdsat,
+        "load": vdd - chip.vref - swing - operation.load.point.vdsat,
+    }
+
+
+def worst_supply(design, worst_contexts, results, chip, fixed, factor, exact):
+    """Supply current at res_bcs, 60 C and 3.6 V for each MOS corner, start-up included."""
+    currents = {}
+    for name, context in worst_contexts.items():
+        binding = results[name][0]
+        per_um = context.bias.k / fixed.pmos_width_um
+        _, tail_ratio = context.sources.point(context.vdd - chip.vref - binding.pair.point.vgs, exact)
+        _, load_ratio = context.sources.point(context.vdd - chip.vref, exact)
+        scaled = (context.bias.unit + context.bias.k
+                  + per_um * (design.tail_width_um * tail_ratio + design.load_width_um * load_ratio))
+        currents[context.mos] = scaled * factor + context.pull
+    return currents
+
+
+# evaluation against the rows
+
+@dataclass
+class Evaluation:
+    results: dict
+    worst: dict
+    area: float
+
+    @property
+    def worst_supply(self):
+        return worst_of(self.worst, "max")[1]
+
+
+def evaluate(design, state, exact=False):
+    results = {name: corner_figures(design, context, state.chip, state.fixed, state.kit, state.loads, exact)
+               for name, context in state.contexts.items()}
+    worst = worst_supply(design, state.worst_contexts, results, state.chip, state.fixed,
+                         state.temperature_factor, exact)
+    return Evaluation(results, worst, area(design, state.chip, state.fixed, state.kit))
+
+
+def row_values(row, evaluation):
+    """The row's figure at each corner, the worst over the loads it names."""
+    if row.kind == "area":
+        return {corner: evaluation.area for corner in CORNERS}
+    return {corner: evaluation.results[corner][2][row.load][row.figure] for corner in CORNERS}
+
+
+def checks(evaluation, state, margin=True):
+    """Every constraint as (name, corner, slack), slack negative where it fails its target.
+
+    With margin the targets are the optimiser's, without it the plain limits and requirements."""
+    drive_margin, slew_margin, headroom_v = (DRIVE_MARGIN, SLEW_MARGIN, HEADROOM_V) if margin else (1.0, 1.0, 0.0)
+    entries = []
+    for row in state.rows.values():
+        if row.name in state.out_of_reach:
+            continue
+        target = row.target() if margin else row.limit
+        for corner, value in row_values(row, evaluation).items():
+            entries.append((row.name, corner, row.slack(value, target)))
+        if row.kind == "idd":
+            entries.append((row.name, "worst allowed case", row.slack(evaluation.worst_supply * 1e6, target)))
+        if row.kind == "bw":
+            for corner in CORNERS:
+                value = evaluation.results[corner][2][row.load]["bw_cap_wcs_mhz"]
+                entries.append((f"{row.name} at cap_wcs", corner,
+                                row.slack(value, row.limit * (CAP_BW_MARGIN if margin else 1.0))))
+        if row.kind == "pm":
+            for corner in CORNERS:
+                value = evaluation.results[corner][2][row.load]["pm_cap_bcs_deg"]
+                entries.append((f"{row.name} at cap_bcs", corner,
+                                row.slack(value, row.limit + (CAP_PM_MARGIN_DEG if margin else 0.0))))
+    for corner, (operation, amp, _, circuit) in evaluation.results.items():
+        peak = circuit["drive_peak_ua"]
+        entries.append(("drive_au", corner, (operation.load.current * 1e6 - drive_margin * peak) / peak))
+        crossover = evaluation.results[corner][2]["pt"]["ugf_mhz"]
+        entries.append(("second pole", corner, circuit["p2_mhz"] / (SECOND_POLE_RATIO * crossover) - 1))
+        slew = circuit["slew_ua"]
+        entries.append(("slew", corner, (operation.tail.current * 1e6 - slew_margin * slew) / slew))
+        for part, value in circuit["headroom"].items():
+            entries.append((f"headroom {part}", corner, value - headroom_v))
+    return entries
+
+
+def added(row, value, floor):
+    """How far a row's figure lies past its floor, in units of its limit."""
+    if row.kind == "noise":
+        return math.sqrt(max(value ** 2 - floor ** 2, 0.0)) / row.limit
+    return (value - floor) / abs(row.limit)
+
+
+def objective(evaluation, state):
+    """Worst-case supply in units of its limit, or, where rows are out of reach, their excess over
+    their floors first and the supply a tenth as much."""
+    limit = min(row.limit for row in state.rows.values() if row.kind == "idd")
+    supply = evaluation.worst_supply * 1e6 / limit
+    if not state.out_of_reach:
+        return supply
+    value = supply / NOISE_OBJECTIVE_WEIGHT
+    for name in state.out_of_reach:
+        row = state.rows[name]
+        excess = {corner: added(row, figure, state.floors[name][corner])
+                  for corner, figure in row_values(row, evaluation).items()}
+        value += worst_of(excess, "max")[1]
+    return value
+
+
+# floors
+
+def floors(rows, state):
+    """Each row's best figure that no sizing can beat, per corner, or None where there is none."""
+    result = {}
+    for name, row in rows.items():
+        per_corner = {}
+        for corner, context in state.contexts.items():
+            if row.kind == "noise":
+                value = math.sqrt(model.thermal_current_density(context.rf)) * 1e12
+            elif row.kind == "zt":
+                value = 0.0
+            elif row.kind == "idd":
+                value = context.pull * 1e6
+            elif row.kind == "area":
+                value = model.OVERHEAD * state.chip.rf_segments * model.rppd_area(
+                    state.chip.segment_width_um, state.fixed.segment_length_um)
+            else:
+                value = None
+            per_corner[corner] = value
+        result[name] = per_corner
+    return result
+
+
+def past_limit(row, floor):
+    if floor is None:
+        return False
+    return floor > row.limit if row.bound == "max" else floor < row.limit
+
+
+# variables
+
+def to_physical(x):
+    values = {}
+    for value, (name, least, greatest, logarithmic) in zip(x, VARIABLES):
+        value = min(max(float(value), 0.0), 1.0)
+        if logarithmic:
+            values[name] = math.exp(math.log(least) + value * (math.log(greatest) - math.log(least)))
+        else:
+            values[name] = least + value * (greatest - least)
+    return values
+
+
+def to_unit(values):
+    x = []
+    for name, least, greatest, logarithmic in VARIABLES:
+        value = values[name]
+        if logarithmic:
+            x.append((math.log(value) - math.log(least)) / (math.log(greatest) - math.log(least)))
+        else:
+            x.append((value - least) / (greatest - least))
+    return np.array(x)
+
+
+def design_from(values, state):
+    """The continuous design of a set of variables, with widths from the currents at tt."""
+    chip, fixed, kit, context = state.chip, state.fixed, state.kit, state.contexts["tt"]
+    tail = values["tail_ua"] * 1e-6
+    load = values["load_ua"] * 1e-6
+
+    def density(role):
+        return 10 ** values[f"{role}_inversion"] * 1e-6 / values[f"{role}_length_um"]
+
+    pair_width = tail / 2 / density("pair")
+    pair_point = context.surrogates["pair"].point(values["pair_length_um"], density("pair"))
+    per_um = context.bias.k / fixed.pmos_width_um
+    _, tail_ratio = context.sources.point(chip.vdd - chip.vref - pair_point.vgs, False)
+    _, load_ratio = context.sources.point(chip.vdd - chip.vref, False)
+    return Design(
+        pair_width_um=pair_width, pair_length_um=values["pair_length_um"],
+        pair_fingers=_fingers(pair_width / 2),
+        mirror_width_um=tail / 2 / density("mirror"), mirror_length_um=values["mirror_length_um"],
+        second_width_um=load / density("second"), second_length_um=values["second_length_um"],
+        tail_width_um=tail / (per_um * tail_ratio), load_width_um=load / (per_um * load_ratio),
+        cc_side_um=kit.cmim.side(values["cc_pf"] * 1e-12), cf_side_um=kit.cmim.side(values["cf_pf"] * 1e-12),
+        rz_length_um=max(kit.rppd.length(values["rz_kohm"] * 1e3, RZ_WIDTH_UM), RPPD_MIN_LENGTH_UM))
+
+
+def drawn(design):
+    """The design on the drawing grid: fingers, widths, lengths and cmim sides."""
+    unit = design.pair_width_um / 2
+    fingers = _fingers(unit)
+    finger = snap(unit / fingers, MIN_FINGER_UM)
+    width = drawn_width
+    return Design(
+        pair_width_um=round(2 * fingers * finger, 3), pair_length_um=snap(design.pair_length_um),
+        pair_fingers=fingers,
+        mirror_width_um=width(design.mirror_width_um), mirror_length_um=snap(design.mirror_length_um),
+        second_width_um=width(design.second_width_um), second_length_um=snap(design.second_length_um),
+        tail_width_um=width(design.tail_width_um), load_width_um=width(design.load_width_um),
+        cc_side_um=snap(design.cc_side_um, CMIM_MIN_SIDE_UM), cf_side_um=snap(design.cf_side_um, CMIM_MIN_SIDE_UM),
+        rz_length_um=snap(design.rz_length_um, RPPD_MIN_LENGTH_UM))
+
+
+# state and optimisation
+
+@dataclass
+class State:
+    chip: Chip
+    rows: dict
+    kit: object
+    loads: dict
+    fixed: Fixed
+    contexts: dict
+    worst_contexts: dict
+    temperature_factor: float
+    floors: dict = None
+    out_of_reach: tuple = ()
+
+
+def load_tables(folder):
+    tables = {}
+    for mos in sorted({mos for mos, _ in CORNERS.values()}):
+        try:
+            tables[mos] = lookup.load(Path(folder) / f"{mos}.npz")
+        except lookup.TableError as error:
+            raise SizingError(str(error)) from error
+    return tables
+
+
+def prepare(spec, tables_folder=TABLES, limits=LIMITS):
+    chip, checked = read_chip(spec)
+    rows = read_rows(checked, limits)
+    kit = sizing_kit.read()
+    loads = electrodes()
+    tables = load_tables(tables_folder)
+    fixed = design_fixed(chip, kit, tables)
+    contexts = {name: make_context(name, mos, res, tables, chip, kit, fixed, chip.vdd)
+                for name, (mos, res) in CORNERS.items()}
+    worst_contexts = {}
+    for name, (mos, _) in CORNERS.items():
+        context = contexts[name]
+        rbias = fixed.bias_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, WORST_RES)
+        bias = solve_bias(tables[mos], fixed, rbias, WORST_VDD)
+        worst_contexts[name] = replace(context, res=WORST_RES, vdd=WORST_VDD, bias=bias,
+                                       sources=Sources(tables[mos]["pch"], bias.vsg_pmos),
+                                       pull=start_current(tables[mos]["pch"], WORST_VDD))
+    state = State(chip, rows, kit, loads, fixed, contexts, worst_contexts,
+                  temperature_factor(kit, fixed, chip, WORST_TEMP_C))
+    state.floors = floors(rows, state)
+    state.out_of_reach = tuple(sorted(name for name, row in rows.items()
+                                      if any(past_limit(row, value) for value in state.floors[name].values())))
+    return state
+
+
+class Problem:
+    """The optimiser's view: one cached evaluation per point, objective and constraints from it.
+
+    Gradients are forward differences taken once for the objective and every constraint together,
+    stepping into the unit box."""
+
+    def __init__(self, state):
+        self.state = state
+        self.cache = {}
+        self.derivatives = {}
+        self.count = 0
+        self.constraint_count = len(checks(evaluate(design_from(START, state), state), state))
+
+    def _at(self, x):
+        key = np.asarray(x, dtype=float).tobytes()
+        if key not in self.cache:
+            self.count += 1
+            try:
+                evaluation = evaluate(design_from(to_physical(x), self.state), self.state)
+                entries = checks(evaluation, self.state)
+                self.cache[key] = (objective(evaluation, self.state), np.array([slack for *_, slack in entries]),
+                                   entries)
+            except model.ModelError:
+                self.cache[key] = None
+        return self.cache[key]
+
+    def objective(self, x):
+        result = self._at(x)
+        return 1e3 if result is None else result[0]
+
+    def best(self):
+        """The evaluated point with the least objective among those that meet every target."""
+        feasible = [(result[0], key) for key, result in self.cache.items()
+                    if result is not None and result[1].min() >= FEASIBLE]
+        if not feasible:
+            return None
+        return np.frombuffer(min(feasible)[1], dtype=float).copy()
+
+    def constraints(self, x):
+        result = self._at(x)
+        return -np.ones(self.constraint_count) if result is None else result[1] - SLSQP_BUFFER
+
+    def worst(self, x):
+        result = self._at(x)
+        if result is None:
+            return ("an operating point", "a corner", -1.0)
+        return min(result[2], key=lambda entry: entry[2])
+
+    def _derivatives(self, x):
+        x = np.asarray(x, dtype=float)
+        key = x.tobytes()
+        if key not in self.derivatives:
+            here = self._at(x)
+            gradient = np.zeros(len(x))
+            jacobian = np.zeros((self.constraint_count, len(x)))
+            if here is not None:
+                for i in range(len(x)):
+                    for step in ((SLSQP_STEP, -SLSQP_STEP) if x[i] + SLSQP_STEP <= 1 else (-SLSQP_STEP, SLSQP_STEP)):
+                        moved = x.copy()
+                        moved[i] += step
+                        there = self._at(moved)
+                        if there is not None:
+                            gradient[i] = (there[0] - here[0]) / step
+                            jacobian[:, i] = (there[1] - here[1]) / step
+                            break
+            self.derivatives = {key: (gradient, jacobian)}
+        return self.derivatives[key]
+
+    def gradient(self, x):
+        return self._derivatives(x)[0]
+
+    def jacobian(self, x):
+        return self._derivatives(x)[1]
+
+    def minimise(self, start):
+        """SLSQP from a start, stopped early once it sits on a feasible point for a few iterations."""
+        history = []
+        self.stalled = False
+
+        def stalled(x):
+            history.append((self.objective(x), self.worst(x)[2] >= FEASIBLE))
+            recent = history[-SLSQP_STALL:]
+            if (len(recent) == SLSQP_STALL and all(feasible for _, feasible in recent)
+                    and max(value for value, _ in recent) - min(value for value, _ in recent) < SLSQP_TOLERANCE):
+                self.stalled = True
+                raise StopIteration
+
+        return minimize(self.objective, start, jac=self.gradient, method="SLSQP",
+                        bounds=[(0.0, 1.0)] * len(VARIABLES),
+                        constraints=[{"type": "ineq", "fun": self.constraints, "jac": self.jacobian}],
+                        options={"maxiter": SLSQP_ITERATIONS, "ftol": SLSQP_TOLERANCE}, callback=stalled)
+
+
+def optimise(state):
+    """SLSQP from the fixed start, then differential evolution from a fixed seed if SLSQP fails.
+
+    The answer is the best evaluated point that meets every target, so an SLSQP run that stops at
+    its iteration count still counts where it passed through feasible points."""
+    problem = Problem(state)
+    result = problem.minimise(to_unit(START))
+    best = problem.best()
+    if best is not None:
+        return best, {"method": "SLSQP", "iterations": int(result.nit), "evaluations": problem.count,
+                      "ending": ending(result, problem)}
+
+    # Differential evolution only has to find a feasible point, so it stops at the first one and
+    # SLSQP finishes from there.
+    def feasible(x, convergence=None):
+        return problem.worst(x)[2] >= FEASIBLE
+
+    search = differential_evolution(
+        lambda x: problem.objective(x) + 1e3 * max(0.0, -problem.worst(x)[2]), [(0.0, 1.0)] * len(VARIABLES),
+        seed=DE_SEED, maxiter=DE_GENERATIONS, popsize=DE_POPULATION, polish=False, init="latinhypercube",
+        updating="deferred", workers=1, callback=feasible)
+    if problem.worst(search.x)[2] < FEASIBLE:
+        row, corner, slack = problem.worst(search.x)
+        raise SizingError(f"no sizing meets every row: after SLSQP and {DE_GENERATIONS} generations of "
+                          f"differential evolution, {row} at {corner} still misses its target by "
+                          f"{-slack:.3g} of its limit")
+    result = problem.minimise(search.x)
+    return problem.best(), {"method": "differential evolution, then SLSQP", "generations": int(search.nit),
+                            "iterations": int(result.nit), "evaluations": problem.count,
+                            "ending": ending(result, problem)}
+
+
+def ending(result, problem):
+    if problem.stalled:
+        return f"held on a feasible point for {SLSQP_STALL} iterations"
+    if result.success:
+        return "converged"
+    return str(result.message)
+
+
+# output
+
+def device_record(model_name, width_um, length_um, fingers):
+    return {"model": model_name, "w_um": round(width_um, 3), "l_um": round(length_um, 3), "ng": int(fingers)}
+
+
+def devices(design, fixed):
+    nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
+    return {
+        "mirror": device_record(nmos, design.mirror_width_um, design.mirror_length_um, _fingers(design.mirror_width_um)),
+        "tail": device_record(pmos, design.tail_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.tail_width_um)),
+        "second": device_record(nmos, design.second_width_um, design.second_length_um, _fingers(design.second_width_um)),
+        "load": device_record(pmos, design.load_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.load_width_um)),
+        "bias_unit": device_record(nmos, fixed.unit_width_um, BIAS_NMOS_LENGTH_UM, _fingers(fixed.unit_width_um)),
+        "bias_k": device_record(nmos, BIAS_K * fixed.unit_width_um, BIAS_NMOS_LENGTH_UM,
+                                BIAS_K * _fingers(fixed.unit_width_um)),
+        "bias_pmos": device_record(pmos, fixed.pmos_width_um, BIAS_PMOS_LENGTH_UM, _fingers(fixed.pmos_width_um)),
+        "start_pull": device_record(pmos, START_PULL_WIDTH_UM, START_PULL_LENGTH_UM, 1),
+        "start_sense": device_record(nmos, fixed.sense_width_um, START_SENSE_LENGTH_UM, _fingers(fixed.sense_width_um)),
+        "start_kick": device_record(nmos, START_KICK[0], START_KICK[1], 1),
+    }
+
+
+def passives(design, kit):
+    def capacitor(side):
+        return {"w_um": side, "l_um": side, "c_pf": significant(kit.cmim.capacitance(side, side) * 1e12)}
+
+    return {
+        "cc": capacitor(design.cc_side_um),
+        "cf": capacitor(design.cf_side_um),
+        "rz": {"w_um": RZ_WIDTH_UM, "l_um": design.rz_length_um,
+               "r_ohm": significant(kit.rppd.resistance(RZ_WIDTH_UM, design.rz_length_um))},
+    }
+
+
+def circuit_record(operation, circuit, chip, context):
+    def gmid(device):
+        return device.point.gm_id
+
+    return {
+        "currents_ua": {"bias_unit": operation.unit * 1e6, "bias_k": operation.k * 1e6,
+                        "tail": operation.tail.current * 1e6, "load": operation.load.current * 1e6,
+                        "start": operation.pull * 1e6},
+        "nodes_v": {"out": chip.vref, "first_a": operation.mirror.point.vgs,
+                    "first_b": operation.second.point.vgs, "tail": chip.vref + operation.pair.point.vgs,
+                    "pbias": context.vdd - context.bias.vsg_pmos, "nbias": context.bias.vgs_unit},
+        "gmid": {"pair": gmid(operation.pair), "mirror": gmid(operation.mirror), "second": gmid(operation.second),
+                 "tail": gmid(operation.tail), "load": gmid(operation.load)},
+        "gm_us": {"pair": operation.pair.gm * 1e6, "mirror": operation.mirror.gm * 1e6,
+                  "second": operation.second.gm * 1e6},
+        "noise_nv": {"pair": math.sqrt(2 * operation.pair.noise) / operation.pair.gm * 1e9,
+                     "mirror": math.sqrt(2 * operation.mirror.noise) / operation.pair.gm * 1e9},
+        "vos_systematic_mv": model.systematic_offset(operation.pair, operation.mirror, operation.mirror_out,
+                                                     operation.second) * 1e3,
+        "drive_peak_ua": circuit["drive_peak_ua"],
+        "drive_swing_v": circuit["drive_swing_v"],
+        "slew_tail_ua": circuit["slew_ua"],
+        "headroom_v": circuit["headroom"],
+    }
+
+
+def rounded(value):
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items() if not key.startswith("_")}
+    if isinstance(value, float):
+        return significant(value)
+    return value
+
+
+def predicted(evaluation, state):
+    table = {}
+    for corner, (operation, _, figures, circuit) in evaluation.results.items():
+        entry = {load: dict(figures[load]) for load in LOADS}
+        for load in LOADS:
+            entry[load]["in_shares_pa"] = {name: value * 1e12 for name, value in figures[load]["_shares"].items()}
+        entry["circuit"] = circuit_record(operation, circuit, state.chip, state.contexts[corner])
+        table[corner] = entry
+    return rounded(table)
+
+
+def failures(evaluation, state):
+    """Constraints that the drawn design's direct prediction misses, as (name, corner, slack)."""
+    return [entry for entry in checks(evaluation, state, margin=False) if entry[2] < 0]
+
+
+def size(spec, tables_folder=TABLES, limits=LIMITS):
+    """The sizing output of a spec file, as a dict ready for JSON."""
+    state = prepare(spec, tables_folder, limits)
+    x, run = optimise(state)
+    design = drawn(design_from(to_physical(x), state))
+    evaluation = evaluate(design, state, exact=True)
+    missed = failures(evaluation, state)
+    if missed:
+        row, corner, slack = min(missed, key=lambda entry: entry[2])
+        raise SizingError(f"the drawn sizes miss {row} at {corner} by {-slack:.3g} of its limit "
+                          f"in the direct prediction")
+
+    chip, fixed, kit = state.chip, state.fixed, state.kit
+    out_of_reach = {}
+    for name in state.out_of_reach:
+        row = state.rows[name]
+        values = row_values(row, evaluation)
+        corner, worst = worst_of(values, row.bound)
+        out_of_reach[name] = {"limit": row.limit, "floor": state.floors[name], "predicted": values,
+                              "worst": {"corner": corner, "value": worst}}
+    return {
+        "generated_by": f"mictra size {spec_name(spec)}",
+        "chip": chip.name, "kit": chip.kit, "rf_ohm": chip.rf_ohm, "vdd": chip.vdd, "vref": chip.vref,
+        "load_pf": chip.load_pf,
+        "size": {
+            "pair": {"width_um": design.pair_width_um, "length_um": design.pair_length_um,
+                     "fingers": design.pair_fingers},
+            "rnet": {"segment_width_um": chip.segment_width_um, "segment_length_um": fixed.segment_length_um,
+                     "order": fixed.order},
+        },
+        "devices": devices(design, fixed),
+        "passives": passives(design, kit),
+        "bias": {"k": BIAS_K, "current_ua": significant(state.contexts["tt"].bias.k * 1e6),
+                 "segments": fixed.bias_segments},
+        "predicted": predicted(evaluation, state),
+        "supply_worst": rounded({
+            "case": f"{WORST_RES}, {WORST_TEMP_C:g} C, {WORST_VDD:g} V",
+            "basis": ("beta multiplier and mirrors solved at res_bcs and 3.6 V on the 27 C tables, then "
+                      "scaled by VT ln K / Rbias to 60 C with rppd's temperature terms; start-up branch at "
+                      "27 C, scaled to 3.6 V by the square law"),
+            "idd_ua": {mos: value * 1e6 for mos, value in evaluation.worst.items()},
+            "temperature_factor": state.temperature_factor,
+        }),
+        "area_um2": significant(evaluation.area),
+        "out_of_reach": rounded(out_of_reach),
+        "floors": rounded(state.floors),
+        "optimiser": run,
+    }
+
+
+def spec_name(spec):
+    """The spec file's path as the repository names it, so the output doesn't depend on the caller's folder."""
+    path = Path(spec).resolve()
+    return path.relative_to(REPO).as_posix() if path.is_relative_to(REPO) else path.as_posix()
+
+
+def write(spec, out, tables_folder=TABLES):
+    """Size a spec file and write its tia.json, checked as a size record before it is written."""
+    result = size(spec, tables_folder)
+    try:
+        record.check(result)
+    except record.RecordError as error:
+        raise SizingError(f"the sizes fail the record check: {error}") from error
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+    return result
+
+
+SUMMARY_FIGURES = ("zt_error_pct", "bw_mhz", "pm_deg", "ugf_mhz", "in_pa", "idd_ua", "vos_mv", "psrr_db",
+                   "gbw_mhz", "p2_mhz", "zero_mhz", "cin_pf", "beta_1mhz", "bw_cap_wcs_mhz", "pm_cap_bcs_deg")
+
+
+def summary(result):
+    """The predicted figures as a text table, corners and loads across."""
+    columns = [(corner, load) for corner in CORNERS for load in LOADS]
+    lines = [f"{result['chip']}: {result['optimiser']['method']}, {result['optimiser']['evaluations']} evaluations, "
+             f"area {result['area_um2']:g} um2, supply at {result['supply_worst']['case']} "
+             f"{max(result['supply_worst']['idd_ua'].values()):g} uA",
+             f"{'figure':16}" + "".join(f"{corner + ' ' + load:>13}" for corner, load in columns)]
+    for figure in SUMMARY_FIGURES:
+        lines.append(f"{figure:16}" + "".join(f"{result['predicted'][corner][load][figure]:>13g}"
+                                             for corner, load in columns))
+    for name, entry in result["out_of_reach"].items():
+        floors = ", ".join(f"{corner} {value:g}" for corner, value in entry["floor"].items())
+        lines.append(f"out of reach: {name}, limit {entry['limit']:g}, floor {floors}")
+    return "\n".join(lines)

@@ -1,0 +1,94 @@
+"""Both chips sized from their spec files, with the predictions held to the rows and to hand figures."""
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from mictra import netlist, record, tia
+
+ROOT = Path(__file__).resolve().parent.parent
+SPECS = ROOT / "specs"
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def rf47k():
+    return tia.size(SPECS / "rf47k.toml")
+
+
+def test_rf47k_noise_is_out_of_reach_with_its_floors(rf47k):
+    assert set(rf47k["out_of_reach"]) == {"noise_pt", "noise_au"}
+    for entry in rf47k["out_of_reach"].values():
+        assert entry["floor"]["tt"] == pytest.approx(0.594, abs=0.001)
+        assert entry["floor"]["ss_rbcs"] == pytest.approx(0.626, abs=0.001)
+        assert entry["worst"]["corner"] == "ss_rbcs"
+        assert entry["worst"]["value"] > entry["floor"]["ss_rbcs"]
+
+
+def test_rf47k_meets_every_other_row_in_prediction(rf47k):
+    rows = record.load(SPECS / "rf47k.toml")["rows"]
+    checked = 0
+    for name, (bound, limit) in rows.items():
+        if name in rf47k["out_of_reach"]:
+            continue
+        kind, _, load = name.partition("_")
+        if kind == "area":
+            values = [rf47k["area_um2"]]
+        else:
+            figure = tia.ROW_KINDS[kind][0]
+            values = [rf47k["predicted"][corner][load][figure] for corner in tia.CORNERS]
+            if kind == "idd":
+                values += list(rf47k["supply_worst"]["idd_ua"].values())
+        for value in values:
+            assert (value <= limit if bound == "max" else value >= limit), (name, value)
+            checked += 1
+    assert checked == 3 * 12 + 2 * 3 + 1
+
+
+def test_gbw_is_gm_over_two_pi_cc_at_tt(rf47k):
+    # hand figures: gm = gm/ID * ID of one side, Cc from 1.5 fF/um2 and 40 aF/um of edge
+    tt = rf47k["predicted"]["tt"]
+    circuit = tt["circuit"]
+    gm = circuit["gmid"]["pair"] * circuit["currents_ua"]["tail"] / 2 * 1e-6
+    assert gm == pytest.approx(circuit["gm_us"]["pair"] * 1e-6, rel=1e-3)
+    side = rf47k["passives"]["cc"]["w_um"]
+    cc = 1.5e-15 * side ** 2 + 40e-18 * 4 * side
+    assert rf47k["passives"]["cc"]["c_pf"] == pytest.approx(cc * 1e12, rel=1e-4)
+    assert tt["au"]["gbw_mhz"] == pytest.approx(gm / (2 * math.pi * cc) / 1e6, rel=2e-3)
+
+
+def test_rf_noise_floor_is_4kt_over_rf(rf47k):
+    resistance = rf47k["predicted"]["tt"]["au"]["rf_ohm"]
+    floor = math.sqrt(4 * BOLTZMANN * 300.15 / resistance) * 1e12
+    assert rf47k["floors"]["noise_au"]["tt"] == pytest.approx(floor, rel=1e-4)
+    assert rf47k["predicted"]["tt"]["au"]["in_shares_pa"]["rf"] == pytest.approx(floor, rel=0.01)
+
+
+def test_sizes_are_a_valid_record_and_render_the_whole_tia(rf47k, tmp_path):
+    path = tmp_path / "tia.json"
+    path.write_text(json.dumps(rf47k, indent=1, sort_keys=True))
+    checked = record.load(path)
+    assert checked["size.pair.width_um"] == rf47k["size"]["pair"]["width_um"]
+    written = {item.name: item for item in netlist.render(path, tmp_path / "out")}
+    assert set(written) == {"tia_pair.spice", "tia_rnet.spice", "tia.spice"}
+    text = written["tia.spice"].read_text()
+    mirror = rf47k["devices"]["mirror"]
+    assert f"w={mirror['w_um']:.6g}u l={mirror['l_um']:.6g}u" in text
+    assert text.count("\nXRB") == rf47k["bias"]["segments"] == rf47k["size"]["rnet"]["order"].count("B")
+
+
+def test_the_same_spec_gives_the_same_sizes(rf47k):
+    again = tia.size(SPECS / "rf47k.toml")
+    assert json.dumps(again, sort_keys=True) == json.dumps(rf47k, sort_keys=True)
+
+
+def test_an_infeasible_row_stops_the_tool_naming_it(tmp_path, monkeypatch):
+    lines = (SPECS / "rf100k.toml").read_text().replace("bw_au = {min = 1.0}", "bw_au = {min = 60.0}")
+    spec = tmp_path / "rf100k.toml"
+    spec.write_text(lines)
+    monkeypatch.setattr(tia, "SLSQP_ITERATIONS", 3)
+    monkeypatch.setattr(tia, "DE_GENERATIONS", 1)
+    with pytest.raises(tia.SizingError, match=r"after SLSQP and 1 generations .* bw_au.* at (tt|ss_rbcs|ff_rwcs)"):
+        tia.size(spec)

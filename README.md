@@ -6,29 +6,41 @@ netlists, layouts drawn from the kit's PCells, and a sign-off run. The central b
 resistive-feedback TIA around a two-stage Miller op-amp. Beside it sits a PTAT temperature
 monitor built on npn13G2.
 
-So far two cells of the TIA are drawn and signed off for DRC, LVS and extraction, and the
-gm/ID tables of the hv MOS devices are built and held to direct operating points
-(`doc/gmid.md`).
+The TIA is sized for both chips and simulated as a schematic at every corner (`doc/tia.md`).
+Two of its cells are drawn and signed off for DRC, LVS and extraction. The gm/ID tables of the
+hv MOS devices are built and held to direct operating points (`doc/gmid.md`), and the two
+electrode loads are fitted to the reference papers (`doc/electrode.md`).
 
 | cell | what it is | ports |
 |---|---|---|
 | `tia_pair` | PMOS input pair (sg13_hv_pmos), drawn A B B A with a dummy at each end, in one n-well inside a closed n-tap guard ring | gate_a, gate_b, drain_a, drain_b, tail, vdd |
 | `tia_rnet` | Rf and the bias resistor as interleaved rppd segments with a dummy at each end, in a closed p-tap guard ring | vin, fb, bias, vss |
+| `tia` | the whole TIA, schematic only so far | vin, out, fb, vref, vdd, vss |
 
-Both are drawn from the size record in the chip's spec file (`specs/rf100k.toml`, section
-`size`), which the sizing tool will write once it exists. Everything that is not built or not
-met yet is listed in `signoff/pending`.
+Every schematic and layout of a chip is drawn from the sizing's output `build/<chip>/tia.json`.
+Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Use
 
-    make          # schematics and layouts of the default chip into build/rf100k/
-    make test     # the same, then pytest and the sign-off run
+    make          # gm/ID tables, sizing, schematics and layouts of the default chip
+    make test     # the same, then pytest, the table and load checks, the comparison and the sign-off run
 
-`make CHIP=name` picks another spec file. `make cells` draws only the GDS files. `make tables`
-simulates the gm/ID tables of all five MOS corners into `build/gmid/`, `make gmid-check` holds
-them to direct operating points and `make charts` plots them. The Python
-package installs with `pip install -e '.[test]'` into `.venv`, which `make` uses; `.ci/run`
-does the whole set-up from nothing and then calls `make test`.
+`make CHIP=rf47k` takes the other spec file. The steps can be run alone:
+
+| command | what it does |
+|---|---|
+| `make tables` | gm/ID tables of all five MOS corners into `build/gmid/` |
+| `make gmid-check` | the tt, ss and ff tables against direct operating points |
+| `make charts` | gm/ID charts of the tt table |
+| `make loads` | fits both electrode loads and writes `benches/loads/` and `doc/electrode.md` |
+| `make loads-check` | the electrode subcircuits against their models in ngspice |
+| `make sizing` | `mictra size specs/<chip>.toml` into `build/<chip>/tia.json` |
+| `make netlists`, `make cells` | schematics and GDS files from `tia.json` |
+| `make compare` | predicted figures beside the schematic's simulated ones at tt |
+| `make signoff` | `signoff run signoff/tia.toml -D chip=<chip>` |
+
+The Python package installs with `pip install -e '.[test]'` into `.venv`, which `make` uses.
+`.ci/run` does the whole set-up from nothing and then calls `make test`.
 
 ## Tools it needs
 
@@ -44,10 +56,12 @@ does the whole set-up from nothing and then calls `make test`.
 ## Layout
 
 ```
-mictra/      Python package: spec-file reader, netlists, gm/ID tables and lookups, GDS read-back
+mictra/      Python package: spec files, gm/ID tables and lookups, electrode loads, sizing,
+             netlists, comparison, GDS read-back
 layout/      KLayout generators and the channel router
 templates/   jinja2 netlists
 specs/       one spec file per chip
+benches/     ngspice decks of the TIA and the electrode loads
 signoff/     sign-off configuration, locked limits, pending list
 tests/       pytest; cases/ holds our own inputs, fixtures/ files from elsewhere
 doc/         design notes and the design review table
