@@ -6,6 +6,13 @@ import sys
 from mictra import charts, compare, electrode, gmid, loadcheck, lookup, netlist, opcheck, record, sizing_kit, tia
 
 
+def verdict(rows, check, sense):
+    """Print how many rows passed and return the exit status."""
+    failed = sum(1 for row in rows if not row.passed)
+    print(f"{check}: {len(rows) - failed} of {len(rows)} {sense}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="mictra")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,18 +65,14 @@ def main(argv=None):
         elif arguments.command == "gmid-check":
             rows = opcheck.run(arguments.table, arguments.cases, arguments.runs)
             print(opcheck.report(rows))
-            failed = [row for row in rows if not row.passed]
             worst = opcheck.worst(rows)
             print(f"worst: {worst.point.device} {worst.point.region} {worst.quantity} "
                   f"{worst.error_pct:+.3f} % against {worst.limit_pct:g} %")
-            print(f"gm/ID table check: {len(rows) - len(failed)} of {len(rows)} passed")
-            return 1 if failed else 0
+            return verdict(rows, "gm/ID table check", "passed")
         elif arguments.command == "compare":
             rows = compare.compare(arguments.sizes, arguments.config, arguments.out)
             print(compare.report(rows))
-            failed = [row for row in rows if not row.passed]
-            print(f"prediction against simulation: {len(rows) - len(failed)} of {len(rows)} within a factor of 2")
-            return 1 if failed else 0
+            return verdict(rows, "prediction against simulation", "within a factor of 2")
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
                 print(f"wrote {path}")
@@ -82,9 +85,7 @@ def main(argv=None):
         elif arguments.command == "electrode-check":
             rows = loadcheck.run(arguments.loads, arguments.runs, arguments.constants)
             print(loadcheck.report(rows))
-            failed = [row for row in rows if not row.passed]
-            print(f"electrode load check: {len(rows) - len(failed)} of {len(rows)} passed")
-            return 1 if failed else 0
+            return verdict(rows, "electrode load check", "passed")
     except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError, electrode.ElectrodeError,
             loadcheck.LoadCheckError, compare.CompareError, tia.SizingError, sizing_kit.KitError,
             tia.model.ModelError) as error:

@@ -4,11 +4,10 @@ import re
 
 import pytest
 
+from helpers import POINT_VDS, POINT_VGS, POINT_VSB, point_table
 from mictra import gmid
 
-VGS = gmid.Sweep(1.0, 0.01, 1)
-VDS = gmid.Sweep(1.6, 0.1, 1)
-VSB = (0.5,)
+VGS, VDS, VSB = POINT_VGS, POINT_VDS, POINT_VSB
 LENGTH_UM = 1.0
 TOLERANCE = 0.05
 
@@ -44,9 +43,7 @@ print cgg cgs cgd cgb cdd
 
 @pytest.fixture(scope="module")
 def table(tmp_path_factory):
-    run_dir = tmp_path_factory.mktemp("gmid") / "run-tt"
-    gmid.simulate("tt", run_dir, VGS, VDS, VSB)
-    return gmid.read_table("tt", run_dir, VGS, VDS, VSB)
+    return point_table(tmp_path_factory.mktemp("gmid") / "run-tt")
 
 
 def ac_capacitances(run_dir, device):

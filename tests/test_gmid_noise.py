@@ -3,12 +3,10 @@
 import numpy as np
 import pytest
 
+from helpers import POINT_VDS, POINT_VGS, POINT_VSB, point_table
 from mictra import gmid
 
-# one point of the tables: VGS, VDS and VSB as magnitudes, L = 1 um
-VGS = gmid.Sweep(1.0, 0.01, 1)
-VDS = gmid.Sweep(1.6, 0.1, 1)
-VSB = (0.5,)
+VGS, VDS, VSB = POINT_VGS, POINT_VDS, POINT_VSB
 LENGTH_UM = 1.0
 THERMAL_HZ = 1e8
 TOLERANCE = 0.10
@@ -35,9 +33,7 @@ wrdata noise.txt onoise_spectrum
 
 @pytest.fixture(scope="module")
 def table(tmp_path_factory):
-    run_dir = tmp_path_factory.mktemp("gmid") / "run-tt"
-    gmid.simulate("tt", run_dir, VGS, VDS, VSB)
-    return gmid.read_table("tt", run_dir, VGS, VDS, VSB)
+    return point_table(tmp_path_factory.mktemp("gmid") / "run-tt")
 
 
 def noise_density(run_dir, device):

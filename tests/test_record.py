@@ -1,23 +1,9 @@
 """Spec file and size record reader."""
 
-from pathlib import Path
-
 import pytest
 
+from helpers import SPEC, spec_with
 from mictra.record import RecordError, load
-
-SPEC = Path(__file__).resolve().parent.parent / "specs" / "rf100k.toml"
-
-
-def spec_with(tmp_path, *edits):
-    """The chip's spec file with whole lines replaced, written to tmp_path."""
-    lines = SPEC.read_text().splitlines()
-    for old, new in edits:
-        assert lines.count(old) == 1, f"line '{old}' not found once in {SPEC.name}"
-        lines[lines.index(old)] = new
-    path = tmp_path / "spec.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def test_spec_file_loads():
