@@ -21,7 +21,7 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Partly. The loop bench on the schematic gives 62.8 deg with Pt-black at ss_rbcs, and ``make compare`` holds the predicted margin within a factor of 2 of it. The sizing reached that margin with the zero of Rz rather than Cf, a departure reviewed in the section Later changes. The Miller capacitor fault (section Faults) is not built yet.
+     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 87.4 deg with Pt-black at ss_rbcs (81.9 deg on rf47k). ``make compare`` holds the predicted margin to the bench. The Miller capacitor fault (section Faults) is not built yet.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
@@ -223,3 +223,45 @@ the VSB half sound and four faults on the L axis and in the check.
 
 The grid now holds 14 lengths and 16 values of VSB, so a corner takes 272 MB and all five take
 2 min 36 s on 8 cores.
+
+The TIA's compensation
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizing let Cf fall to its least value and took the Pt-black phase margin from the
+zero of a 41.7 kOhm Rz. One reviewer who had no part in it ran the project's benches and copies
+of them with added capacitance, other corners and crossings, and found the scheme unsound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The Pt-black margin lost 9 deg for 0.1 pF on first_b, and fell to 51.5 deg at ss_rbcs with 0.2 pF on vin, 50 fF on first_b and on the compensation node and 0.3 pF on out.
+     - high
+     - Cf held at 0.25 pF or more, and wiring allowances on vin, first_b, the compensation node and out in the sizing model.
+     - The loop bench at three corners (82 deg or more), and a run with the allowances as capacitors (72 deg or more), outside CI.
+   * - 16
+     - The model's phase margin read 5 to 6 deg above the bench, and rf47k fell to 52.1 deg with cap_bcs at ss_rbcs while its prediction passed.
+     - high
+     - The phase margin targets carry 6 deg more.
+     - ``make compare``, and the cap_bcs runs of the reviewer's copies (75.6 deg or more on rf47k).
+   * - 17
+     - With the Pt-black resistance doubled or the electrode open the margin fell to 52.7 and 42.4 deg.
+     - medium
+     - Cf as in case 15, which gave 68.5 deg or more with an open electrode. Such a load is not in the specification.
+     - Not covered by a bench. Listed in the TIA notes as a weakness.
+   * - 18
+     - The gold bandwidth fell to 0.98 MHz at res_wcs, cap_wcs, 60 C and 3.0 V, which the 27 C cap_wcs check could not see.
+     - medium
+     - The bandwidth target at cap_wcs rose from 1.06 to 1.12 times the limit.
+     - A copy of the ac bench at that crossing gives 1.045 MHz. The crossings run stays pending.
+   * - 19
+     - The second-pole guard took the pole from a two-node formula that a large Rz makes wrong, so it passed while the non-dominant poles took 60 deg.
+     - low
+     - None beyond case 15, which brought Rz down to 27.6 kOhm. The guard's formula stays as it is.
+     - The loop bench.

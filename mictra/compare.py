@@ -108,9 +108,18 @@ def run_benches(config, chip, out_dir):
         raise CompareError("signoff is not installed") from None
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "signoff-sim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CompareError(f"`{' '.join(command)}` exited with {result.returncode}, see {out_dir}/signoff-sim.log")
+    check_run(result.returncode, result.stdout, f"`{' '.join(command)}`, see {out_dir}/signoff-sim.log")
     return result.stdout
+
+
+def check_run(returncode, output, where):
+    """Fail a run that broke or measured nothing.
+
+    A missed row also ends signoff sim with 1, and the comparison needs only the figures, so
+    that alone passes here."""
+    broken = [line for line in output.splitlines() if "not measured" in line or ": ngspice:" in line]
+    if returncode not in (0, 1) or broken:
+        raise CompareError(f"{where}: exit {returncode}{', ' + broken[0] if broken else ''}")
 
 
 def compare(sizes_path, config, out_dir):

@@ -15,6 +15,12 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+# Wiring allowances until the block is laid out. A review found the Pt-black phase margin losing
+# 9 deg for 0.1 pF on first_b, so the sizing carries what light routing adds there.
+FIRST_WIRING_F = 50e-15
+COMP_WIRING_F = 50e-15
+OUT_WIRING_F = 300e-15
+
 from mictra.sizing_kit import BOLTZMANN, KELVIN, T_NOMINAL_C
 
 NOISE_HZ = 10e3
@@ -317,14 +323,14 @@ def input_capacitance(amp):
 
 
 def output_capacitance(amp):
-    """Capacitance from out to ground: the load, both drains and Rf's own half."""
-    return amp.load_capacitance + amp.second.cdb + amp.load.cdd + amp.rf_capacitance / 2
+    """Capacitance from out to ground: the load, both drains, Rf's own half and the wiring."""
+    return amp.load_capacitance + amp.second.cdb + amp.load.cdd + amp.rf_capacitance / 2 + OUT_WIRING_F
 
 
 def first_capacitance(amp):
-    """Capacitance from first_b to ground."""
+    """Capacitance from first_b to ground, with an allowance for its wiring."""
     return (amp.pair.cdb + amp.pair.cgd + amp.mirror_out.cdb + amp.second.cgs + amp.second.cgb
-            + amp.rz_capacitance / 2)
+            + amp.rz_capacitance / 2 + FIRST_WIRING_F)
 
 
 def admittance(amp, frequency, electrode, split=False):
@@ -359,7 +365,7 @@ def admittance(amp, frequency, electrode, split=False):
 
     # Miller branch and second stage
     _add(matrix, FIRST_B, COMP, 1 / amp.rz)
-    _add(matrix, COMP, None, s * amp.rz_capacitance / 2)
+    _add(matrix, COMP, None, s * (amp.rz_capacitance / 2 + COMP_WIRING_F))
     _add(matrix, COMP, OUT, s * amp.cc)
     _add(matrix, FIRST_B, OUT, s * second.cgd)
     matrix[:, OUT, FIRST_B] += second.gm - s * second.cm

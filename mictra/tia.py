@@ -31,7 +31,7 @@ MIN_FINGER_UM = 0.3
 CMIM_MIN_SIDE_UM = 1.14
 RPPD_MIN_LENGTH_UM = 0.5
 RZ_WIDTH_UM = 1.0
-WIRING_F = 50e-15
+WIRING_F = 200e-15
 DIGITS = 5
 
 # binding corners: MOS table, resistor corner
@@ -73,7 +73,7 @@ SOURCE_GRID_V = np.arange(0.1, 2.31, 0.05)
 ROW_KINDS = {
     "zt": ("zt_error_pct", "max", (0.0, 100.0), ("scale", 0.8)),
     "bw": ("bw_mhz", "min", (0.0, 1000.0), ("scale", 1.1)),
-    "pm": ("pm_deg", "min", (0.0, 90.0), ("add", 5.0)),
+    "pm": ("pm_deg", "min", (0.0, 90.0), ("add", 11.0)),
     "noise": ("in_pa", "max", (0.0, 100.0), ("scale", 0.98)),
     "idd": ("idd_ua", "max", (0.0, 1000.0), ("scale", 0.95)),
     "offset": ("vos_mv", "max", (0.0, 1000.0), ("scale", 0.8)),
@@ -82,8 +82,12 @@ ROW_KINDS = {
 }
 # The cap corners are margins of their own, so their rows only get a cushion for the rounding
 # to the grid and the surrogate's error.
-CAP_BW_MARGIN = 1.06
-CAP_PM_MARGIN_DEG = 2.5
+CAP_BW_MARGIN = 1.12
+CAP_PM_MARGIN_DEG = 8.5
+
+# The model's phase margin reads 5 to 6 deg above the loop bench on both chips, so the phase
+# margin targets carry 6 deg more than their cushion. The gold bandwidth at cap_wcs also falls
+# about 2 % more at 60 C and 3.0 V, which the 27 C tables can't see.
 DRIVE_MARGIN = 1.15
 
 # The second pole stays above twice the Pt-black loop crossover, as budgeted, so that the
@@ -108,6 +112,8 @@ DE_POPULATION = 5
 FEASIBLE = -1e-6
 
 # variables: name, least, greatest, log
+# Cf stays at 0.25 pF or more, as planned, to cancel the input pole with the Pt-black load.
+# Without it the sizing leant on a large Rz, whose margin lost 9 deg for 0.1 pF on first_b.
 VARIABLES = (
     ("tail_ua", 8.0, 60.0, False),
     ("pair_inversion", -3.0, 0.3, False),
@@ -118,7 +124,7 @@ VARIABLES = (
     ("second_inversion", -2.0, 1.0, False),
     ("second_length_um", 0.5, 2.0, True),
     ("cc_pf", 0.3, 5.0, True),
-    ("cf_pf", 0.05, 2.0, True),
+    ("cf_pf", 0.25, 2.0, True),
     ("rz_kohm", 0.2, 50.0, True),
 )
 START = {"tail_ua": 25.0, "pair_inversion": -1.4, "pair_length_um": 1.5, "mirror_inversion": 0.6,

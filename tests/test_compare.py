@@ -2,7 +2,7 @@
 
 import pytest
 
-from mictra.compare import COMPARED, CompareError, Pair, pairs, parse
+from mictra.compare import COMPARED, CompareError, Pair, check_run, pairs, parse
 
 OUTPUT = """\
 ac tt: rf=1.0004e+05, zt_pt=1.0005e+05, zt_au=1.001e+05, bw_pt_mhz=7.9644, bw_au_mhz=1.5636
@@ -71,3 +71,18 @@ def test_a_figure_the_sizing_does_not_predict_fails():
     del predicted["au"]["pm_deg"]
     with pytest.raises(CompareError, match="predicts no pm_deg for the au load"):
         pairs(predicted, {figure: 1.5 for figure in COMPARED})
+
+
+def test_a_missed_row_alone_passes_the_run():
+    check_run(1, OUTPUT, "run")
+    check_run(0, OUTPUT, "run")
+
+
+@pytest.mark.parametrize("returncode, line", [
+    (1, "row noise_pt, not measured: 2 of 2 runs gave no value"),
+    (1, "noise tt: ngspice: vector in_pt_pa is not available; see run.log"),
+    (2, ""),
+])
+def test_a_broken_run_fails(returncode, line):
+    with pytest.raises(CompareError):
+        check_run(returncode, OUTPUT + line + "\n", "run")
