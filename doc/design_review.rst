@@ -81,7 +81,7 @@ A second review read the plan and the specification and simulated nothing. It ra
      - No TIA bench checks that the self-biased loop starts. Every bench starts from a DC operating point, which can find the conducting state of the beta multiplier even when the start-up branch fails. The temperature monitor has a start-up bench and the TIA has none.
      - high
      - A TIA transient bench ramps vdd from 0 V with every node at 0, slowly enough that coupling through device capacitance cannot start the loop. It runs at every corner, at 0 and 60 C and 3.0 V, and fails unless the supply current and v(out) reach their operating-point values.
-     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off it reads 0 at 0 C. That fault's sign-off entry waits on the layout, because the row's extracted item fails until then.
+     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off it reads 0 at 0 C, and the sign-off run's faults check plants that patch and sees the row fail.
    * - 2
      - The crossings run only the shortest bench, which can't see bandwidth, stability or noise. A design at the GBW floor at ff_rwcs loses GBW to the larger Cc of cap_wcs, and at mos_ss with res_wcs and cap_wcs its gold bandwidth falls below the 1 MHz row.
      - medium
