@@ -35,6 +35,38 @@ CUBIC = {"L", "VSB"}
 BREAK = {"L": 1.0}
 
 
+def stencil(values, value, cubic=False, logarithmic=False, bend=None):
+    """Grid nodes around a value inside the grid and their Lagrange weights.
+
+    Two nodes, or with cubic the four nearest, taken from one side of bend where one is given.
+    A grid point never weighs in a neighbour."""
+    exact = np.flatnonzero(values == value)
+    if exact.size:
+        return [int(exact[0])], np.ones(1)
+
+    if not cubic:
+        i = min(int(np.searchsorted(values, value, side="right")) - 1, len(values) - 2)
+        nodes = [i, i + 1]
+    else:
+        allowed = np.arange(len(values))
+        if bend is not None:
+            side = values >= bend if value >= bend else values <= bend
+            if np.count_nonzero(side) >= 2:
+                allowed = allowed[side]
+        here = int(np.searchsorted(values[allowed], value, side="right")) - 1
+        first = min(max(here - 1, 0), max(len(allowed) - 4, 0))
+        nodes = [int(node) for node in allowed[first:first + 4]]
+
+    grid = np.log(values[nodes]) if logarithmic else values[nodes]
+    position = math.log(value) if logarithmic else value
+    weights = np.ones(len(nodes))
+    for j in range(len(nodes)):
+        for k in range(len(nodes)):
+            if k != j:
+                weights[j] *= (position - grid[k]) / (grid[j] - grid[k])
+    return nodes, weights
+
+
 class TableError(ValueError):
     pass
 
@@ -51,7 +83,6 @@ class Device:
         self.temp_c = temp_c
         self.axes = axes
         self._arrays = arrays
-        self._grids = {axis: np.log(values) if axis == "L" else values for axis, values in axes.items()}
 
     def _stencil(self, axis, value):
         """Grid nodes around a value on one axis and their interpolation weights."""
@@ -61,31 +92,7 @@ class Device:
                 f"{self.name}: {axis} = {value!r} {UNITS[axis]} is outside the table "
                 f"({values[0]:g} to {values[-1]:g} {UNITS[axis]})")
 
-        # a grid point never weighs in a neighbour
-        exact = np.flatnonzero(values == value)
-        if exact.size:
-            return [int(exact[0])], np.ones(1)
-
-        i = min(int(np.searchsorted(values, value, side="right")) - 1, len(values) - 2)
-        if axis not in CUBIC:
-            nodes = [i, i + 1]
-        else:
-            allowed = np.arange(len(values))
-            if axis in BREAK:
-                side = values >= BREAK[axis] if value >= BREAK[axis] else values <= BREAK[axis]
-                if np.count_nonzero(side) >= 2:
-                    allowed = allowed[side]
-            here = int(np.searchsorted(values[allowed], value, side="right")) - 1
-            first = min(max(here - 1, 0), max(len(allowed) - 4, 0))
-            nodes = [int(node) for node in allowed[first:first + 4]]
-        grid = self._grids[axis][nodes]
-        position = math.log(value) if axis == "L" else value
-        weights = np.ones(len(nodes))
-        for j in range(len(nodes)):
-            for k in range(len(nodes)):
-                if k != j:
-                    weights[j] *= (position - grid[k]) / (grid[j] - grid[k])
-        return nodes, weights
+        return stencil(values, value, cubic=axis in CUBIC, logarithmic=axis == "L", bend=BREAK.get(axis))
 
     def _block(self, quantity, stencils):
         """The quantity over the stencils' nodes, contracted to the point (log where logarithmic)."""

@@ -21,6 +21,7 @@ FIRST_WIRING_F = 50e-15
 COMP_WIRING_F = 50e-15
 OUT_WIRING_F = 300e-15
 
+from mictra.lookup import BREAK, stencil
 from mictra.sizing_kit import BOLTZMANN, KELVIN, T_NOMINAL_C
 
 NOISE_HZ = 10e3
@@ -165,27 +166,9 @@ def direct_point(table, length_um, density, bias, window):
 
 # surrogate
 
-def length_stencil(nodes, length_um, bend_um=1.0):
+def length_stencil(nodes, length_um):
     """Four-point Lagrange nodes and weights in log L, from one side of the short-channel bend."""
-    nodes = np.asarray(nodes)
-    allowed = np.arange(len(nodes))
-    side = nodes >= bend_um if length_um >= bend_um else nodes <= bend_um
-    if np.count_nonzero(side) >= 2:
-        allowed = allowed[side]
-    exact = np.flatnonzero(np.isclose(nodes, length_um, rtol=1e-12, atol=0))
-    if exact.size:
-        return [int(exact[0])], np.ones(1)
-    here = int(np.searchsorted(nodes[allowed], length_um, side="right")) - 1
-    first = min(max(here - 1, 0), max(len(allowed) - 4, 0))
-    chosen = [int(node) for node in allowed[first:first + 4]]
-    grid = np.log(nodes[chosen])
-    position = math.log(length_um)
-    weights = np.ones(len(chosen))
-    for j in range(len(chosen)):
-        for k in range(len(chosen)):
-            if k != j:
-                weights[j] *= (position - grid[k]) / (grid[j] - grid[k])
-    return chosen, weights
+    return stencil(np.asarray(nodes), length_um, cubic=True, logarithmic=True, bend=BREAK["L"])
 
 
 SURROGATE_COLUMNS = ("VGS", "VT", "VDSAT", "GM", "GDS", "GMB", "CGS", "CGD", "CGB", "CDD", "STH", "SFL")
