@@ -4,6 +4,7 @@ SPEC := specs/$(CHIP).toml
 BUILD := build/$(CHIP)
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
+STAMP := $(VENV)/installed
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -18,7 +19,7 @@ TABLES := $(CORNERS:%=$(GMID)/%.npz)
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 MOS_MODELS := $(wildcard $(KIT_MODELS)/cornerMOShv.lib $(KIT_MODELS)/sg13g2_moshv_*.lib)
 
-.PHONY: all cells netlists sizing tables gmid-check charts compare test pytest signoff clean
+.PHONY: all cells netlists sizing tables gmid-check charts compare points test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: sizing netlists cells
@@ -26,6 +27,14 @@ all: sizing netlists cells
 cells: $(GDS)
 
 netlists: $(NETLISTS)
+
+# Python packages into the virtual environment. Every rule that runs $(PYTHON) takes the stamp
+# as an order-only prerequisite, so a reinstall after pyproject.toml changes rebuilds nothing.
+$(STAMP): pyproject.toml
+	$(or $(PYTHON_EXE),python3) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check --upgrade pip==23.2.1
+	$(VENV)/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
 
 # The kit's PCell library writes its modules into TMPDIR under fixed names, so two KLayout
 # runs that start together clash unless each has a TMPDIR of its own.
@@ -36,16 +45,16 @@ $(BUILD)/%.gds: layout/%.py layout/common.py layout/router.py mictra/record.py $
 # gm/ID tables, one target per corner
 tables: $(TABLES)
 
-$(GMID)/%.npz: mictra/gmid.py $(MOS_MODELS)
+$(GMID)/%.npz: mictra/gmid.py $(MOS_MODELS) | $(STAMP)
 	$(PYTHON) -m mictra gmid --corner $* --out $(GMID)
 
 # the sizing reads tt, ss and ff
-gmid-check: $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz
+gmid-check: $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz | $(STAMP)
 	for corner in tt ss ff; do \
 	    $(PYTHON) -m mictra gmid-check --table $(GMID)/$$corner.npz --runs $(GMID)/check-$$corner || exit 1; \
 	done
 
-charts: $(GMID)/tt.npz
+charts: $(GMID)/tt.npz | $(STAMP)
 	$(PYTHON) -m mictra charts --table $< --out $(GMID)
 
 # sizing from the spec's rows and the tt, ss and ff tables; every schematic and layout of the
@@ -55,28 +64,34 @@ sizing: $(SIZES)
 SIZING_SOURCES := mictra/tia.py mictra/sizing_model.py mictra/sizing_kit.py mictra/lookup.py mictra/record.py \
 	mictra/electrode.py benches/loads/constants.toml signoff/tia.limits.toml
 
-$(SIZES): $(SPEC) $(SIZING_SOURCES) $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz
+$(SIZES): $(SPEC) $(SIZING_SOURCES) $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz | $(STAMP)
 	@mkdir -p $(BUILD)
 	$(PYTHON) -m mictra size $(SPEC) --out $@
 
 $(NETLISTS) &: $(SIZES) templates/tia.spice.j2 templates/tia_pair.spice.j2 templates/tia_rnet.spice.j2 \
-		mictra/netlist.py mictra/record.py
+		mictra/netlist.py mictra/record.py | $(STAMP)
 	$(PYTHON) -m mictra netlist $< --out $(BUILD)
 
-# predicted figures beside the schematic's simulated ones at tt
-compare: all
+# predicted figures beside the schematic's simulated and the drawn ones
+compare: all | $(STAMP)
 	$(PYTHON) -m mictra compare --sizes $(SIZES) --out $(BUILD)/compare
+
+# benches at points of our own that the TIA notes and the design review quote, both chips
+points: | $(STAMP)
+	$(MAKE) CHIP=rf100k netlists
+	$(MAKE) CHIP=rf47k netlists
+	$(PYTHON) -m mictra points --out build/points
 
 # electrode loads, generated into benches/loads and doc, committed
 .PHONY: loads loads-check
 
-loads:
+loads: | $(STAMP)
 	$(PYTHON) -m mictra electrode
 
-loads-check:
+loads-check: | $(STAMP)
 	$(PYTHON) -m mictra electrode-check --runs build/loads/check
 
-pytest: all
+pytest: all | $(STAMP)
 	$(PYTHON) -m pytest -q
 
 signoff: all

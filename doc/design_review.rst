@@ -244,12 +244,12 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The Pt-black margin lost 9 deg for 0.1 pF on first_b, and fell to 51.5 deg at ss_rbcs with 0.2 pF on vin, 50 fF on first_b and on the compensation node and 0.3 pF on out.
      - high
      - Cf held at 0.25 pF or more, and wiring allowances on vin, first_b, the compensation node and out in the sizing model.
-     - The loop bench at three corners (82 deg or more), and a run with the allowances as capacitors (72 deg or more), outside CI.
+     - The loop bench at three corners (82 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 76.0 deg or more on rf100k and 71.4 deg or more on rf47k at the three corners, outside CI.
    * - 16
      - The model's phase margin read 5 to 6 deg above the bench, and rf47k fell to 52.1 deg with cap_bcs at ss_rbcs while its prediction passed.
      - high
      - The phase margin targets carry 6 deg more.
-     - ``make compare``, and the cap_bcs runs of the reviewer's copies (75.6 deg or more on rf47k).
+     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 77.0 deg or more at the three corners (66.9 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
    * - 17
      - With the Pt-black resistance doubled or the electrode open the margin fell to 52.7 and 42.4 deg.
      - medium
@@ -259,9 +259,52 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The gold bandwidth fell to 0.98 MHz at res_wcs, cap_wcs, 60 C and 3.0 V, which the 27 C cap_wcs check could not see.
      - medium
      - The bandwidth target at cap_wcs rose from 1.06 to 1.12 times the limit.
-     - A copy of the ac bench at that crossing gives 1.045 MHz. The crossings run stays pending.
+     - ``make points`` runs the ac bench at that crossing and gives 1.045 MHz on rf100k and 1.054 MHz on rf47k. The crossings run stays pending.
    * - 19
      - The second-pole guard took the pole from a two-node formula that a large Rz makes wrong, so it passed while the non-dominant poles took 60 deg.
      - low
      - None beyond case 15, which brought Rz down to 27.6 kOhm. The guard's formula stays as it is.
      - The loop bench.
+
+Repairs after a review of what had landed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One reviewer ran the whole CI from a clean clone, read the code and tests, and probed them. The
+findings below touch the design. The others (inputs that passed silently, figures with no check
+of their own, the set-up of a fresh clone) were repairs of the tools and their tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The offset rows held only the upper end of the mean plus three sigma. The systematic offset is negative, so the lower end (-2.30 mV with the gold load at tt in the offset run of the sign-off's schematic items) is the one that matters, and nothing judged it.
+     - high
+     - The locked rows now give a min of -5 mV as well. The spec-file reader, the locked-row check and the sizing's offset constraint carry both bounds.
+     - The sign-off run on the schematic at tt (-2.30 to 0.54 mV with the gold load), and tests just past -5 and +5 mV.
+   * - 21
+     - The sizing predicted the systematic offset at +0.93 mV while the offset run's mean was -0.84 mV. The leftover current on first_b was divided by gm with the wrong sign.
+     - medium
+     - The input offset is minus the leftover current over gm, which the sizing now holds at both ends with the Pelgrom sigma.
+     - A test against a hand calculation, and ``make compare``, which holds the signed prediction (-0.97 mV) to the mean of the 40 samples (-0.83 mV).
+   * - 22
+     - ``mictra compare`` held every figure as a ratio, so a PSRR 6 dB off or a phase margin of 60 deg predicted against 31 deg simulated passed.
+     - medium
+     - Decibels are held as a difference under 6 dB, phase margins under 11 deg (the sizing's margin), the systematic offset by sign and ratio. The supply at the worst allowed case and the areas of the drawn cells are compared as well.
+     - Tests that plant a factor of 2, 6 dB, 11 deg or a swapped sign in each of the 22 figures and see it fail.
+   * - 23
+     - A spec file that differed from the first chip only in its name and Rf was refused with no output, because the amplifier's noise share did not fit under the supply row while Rf alone met the noise row.
+     - medium
+     - Where no point meets every row, the tool finds the kind of row that blocks by trial, supply last, and writes ``tia.json`` with those rows out of reach and their best figures.
+     - A test that sizes our own 68 kOhm case to an output with both noise rows out of reach (best 0.6825 pA/rtHz at ss_rbcs), and a test that a constraint of the sizing's own still stops the tool.
+   * - 24
+     - The TIA notes and this table quoted five figures from decks copied outside the project.
+     - low
+     - The decks are the project's benches, run at points of our own by ``make points``.
+     - ``make points``. Two quoted figures moved when rerun (71.9 to 71.4 deg, and 75.6 deg is struck), and the new ones stand in their place.
+

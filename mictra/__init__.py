@@ -1,3 +1,17 @@
 """Mictra: sizing, layout and sign-off of the MEA electrode front end on IHP SG13G2."""
 
 KIT = "ihp-sg13g2"
+
+
+def read_toml(path, what, error):
+    """A TOML file as a dict; a missing or garbled file raises `error` naming it as `what`."""
+    import tomllib
+    from pathlib import Path
+
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except OSError as failure:
+        raise error(f"{what} {path}: {failure.strerror}") from failure
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+        raise error(f"{what} {path} is not valid TOML: {failure}") from failure

@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from mictra import charts, compare, electrode, gmid, loadcheck, lookup, netlist, opcheck, record, sizing_kit, tia
+from mictra import (charts, compare, electrode, gmid, loadcheck, lookup, netlist, opcheck, points, record, sizing_kit,
+                    tia)
 
 
 def verdict(rows, check, sense):
@@ -47,6 +48,10 @@ def main(argv=None):
     side.add_argument("--sizes", default="build/rf100k/tia.json", help="the sizing's output")
     side.add_argument("--config", default="signoff/tia.toml")
     side.add_argument("--out", default="build/rf100k/compare", help="folder for the runs")
+    spots = commands.add_parser("points", help="the TIA's benches at points of our own")
+    spots.add_argument("--points", default=str(points.POINTS))
+    spots.add_argument("--build", default="build", help="folder holding each chip's tia.spice")
+    spots.add_argument("--out", default="build/points", help="folder for the runs")
     arguments = parser.parse_args(argv)
 
     try:
@@ -59,6 +64,8 @@ def main(argv=None):
             result = tia.write(arguments.spec, out, arguments.tables)
             print(tia.summary(result))
             print(f"wrote {out}")
+            for line in tia.out_of_reach_lines(result):
+                print(f"mictra size: {result['chip']}: {line}", file=sys.stderr)
         elif arguments.command == "gmid":
             for corner in arguments.corner or gmid.CORNERS:
                 print(f"wrote {gmid.build(corner, arguments.out)}")
@@ -73,6 +80,8 @@ def main(argv=None):
             rows = compare.compare(arguments.sizes, arguments.config, arguments.out)
             print(compare.report(rows))
             return verdict(rows, "prediction against simulation", "within a factor of 2")
+        elif arguments.command == "points":
+            print(points.report(points.run_all(points.load(arguments.points), arguments.build, arguments.out)))
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
                 print(f"wrote {path}")
@@ -88,7 +97,7 @@ def main(argv=None):
             return verdict(rows, "electrode load check", "passed")
     except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError, electrode.ElectrodeError,
             loadcheck.LoadCheckError, compare.CompareError, tia.SizingError, sizing_kit.KitError,
-            tia.model.ModelError) as error:
+            tia.model.ModelError, points.PointsError) as error:
         print(f"mictra: {error}", file=sys.stderr)
         return 1
     return 0

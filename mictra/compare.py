@@ -1,8 +1,10 @@
-"""The sizing's predicted figures beside the schematic's simulated ones at tt.
+"""The sizing's predicted figures beside simulated and drawn ones.
 
-The benches run through `signoff sim` on the schematic, the offset over 40 mismatch samples,
-and every figure that both sides give is printed with its ratio. A pair that differs by a
-factor of 2 or more fails.
+The benches run through `signoff sim` on the schematic at tt, the offset over 40 mismatch
+samples, and the supply bench once more at the sizing's worst allowed case. The areas of the
+drawn row cells are read from their GDS files. Each figure is judged by the rule that suits its
+kind: a ratio for positive quantities, a difference for decibels and degrees, and a signed ratio
+for the systematic offset, each set to fail at a factor of 2 or its equivalent.
 """
 
 import json
@@ -12,28 +14,27 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from mictra import readback, tia
+
 BENCHES = ("ac", "loop", "noise", "supply", "psrr", "offset")
 SAMPLES = 40
-FACTOR = 2.0
 LOADS = ("pt", "au")
-SIM_LINE = re.compile(r"^(?P<bench>[a-z]+) (?P<corner>[a-z_]+)(?: mismatch)?: (?P<figures>.*)$")
+SIM_LINE = re.compile(r"^(?P<bench>[a-z]+) (?P<corner>[a-z_]+)(?P<mismatch> mismatch)?"
+                      r"(?P<at>(?: [a-z_]+=[-+0-9.e]+)*): (?P<figures>.*)$")
 SPREAD = re.compile(r"^(?P<least>\S+)\.\.(?P<most>\S+)\(sigma (?P<sigma>\S+)\)$")
 FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]*")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_ENTRY = re.compile(rf"[a-z][a-z0-9_]*=(?:{NUMBER}|{NUMBER}\.\.{NUMBER}\(sigma {NUMBER}\))")
+ROW_MET = re.compile(r"^row [a-z0-9_]+, met on the (?:schematic|layout)[^:]*: ")
+ROW_MISSED = re.compile(r"^row [a-z0-9_]+, missed on the (?:schematic|layout)[^:]*: ")
+CLOSING = "Not a sign-off."
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_sample_(?P<number>\d+)$")
+PRINTED = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)\s*$")
 
-# bench figure: the sizing's name for it
-COMPARED = {
-    "ac.zt_pt": "zt_ohm", "ac.zt_au": "zt_ohm",
-    "ac.bw_pt_mhz": "bw_mhz", "ac.bw_au_mhz": "bw_mhz",
-    "loop.pm_pt_deg": "pm_deg", "loop.pm_au_deg": "pm_deg",
-    "loop.ugf_pt_mhz": "ugf_mhz", "loop.ugf_au_mhz": "ugf_mhz",
-    "noise.in_pt_pa": "in_pa", "noise.in_au_pa": "in_pa",
-    "supply.idd_pt_ua": "idd_ua", "supply.idd_au_ua": "idd_ua",
-    "psrr.psrr_pt_db": "psrr_db", "psrr.psrr_au_db": "psrr_db",
-    "offset.vos_pt_mv_3sigma": "vos_mv", "offset.vos_au_mv_3sigma": "vos_mv",
-}
-
-# The Zt error is a small difference of two nearly equal numbers, and a factor of 2 between
-# 0.01 % and 0.02 % says nothing, so |Zt| at 10 kHz (ac.zt_pt, in ohms) is held in its place.
+# The worst allowed case of the supply: the sizing budgets it with mos_ss at res_bcs, 60 C and 3.6 V.
+WORST_CORNER = "ss_rbcs"
+WORST_MOS = "ss"
+WORST_AT = {"temp": tia.WORST_TEMP_C, "vdd": tia.WORST_VDD}
 
 
 class CompareError(ValueError):
@@ -41,35 +42,99 @@ class CompareError(ValueError):
 
 
 @dataclass(frozen=True)
+class Rule:
+    """How a kind of figure is judged: 'ratio', 'signed' (ratio of equal signs) or 'difference'."""
+    kind: str
+    tolerance: float
+    unit: str = ""
+
+    def measure(self, predicted, simulated):
+        if self.kind == "difference":
+            return predicted - simulated
+        if simulated == 0 or predicted == 0:
+            return math.inf
+        return predicted / simulated
+
+    def passed(self, predicted, simulated):
+        measure = self.measure(predicted, simulated)
+        if self.kind == "difference":
+            return abs(measure) < self.tolerance
+        return 0 < measure and 1 / self.tolerance < measure < self.tolerance
+
+    def describe(self):
+        if self.kind == "difference":
+            return f"difference under {self.tolerance:g} {self.unit}"
+        if self.kind == "signed":
+            return f"same sign, ratio within {self.tolerance:g}"
+        return f"ratio within {self.tolerance:g}"
+
+
+FACTOR = 2.0
+RATIO = Rule("ratio", FACTOR)
+SIGNED = Rule("signed", FACTOR)
+
+# 6 dB is a factor of 2 in the quantity behind a decibel figure.
+DECIBELS = Rule("difference", 20 * math.log10(FACTOR), "dB")
+
+# The sizing holds each phase margin 11 deg above its row, so a prediction within that of the
+# bench keeps the row met.
+DEGREES = Rule("difference", tia.ROW_KINDS["pm"][3][1], "deg")
+
+# bench figure: where the sizing's output holds its prediction, and the rule
+COMPARED = {}
+for _load in LOADS:
+    _tt = ("predicted", "tt", _load)
+    COMPARED.update({
+        f"ac.zt_error_{_load}_pct": (_tt + ("zt_error_pct",), RATIO),
+        f"ac.bw_{_load}_mhz": (_tt + ("bw_mhz",), RATIO),
+        f"loop.pm_{_load}_deg": (_tt + ("pm_deg",), DEGREES),
+        f"loop.ugf_{_load}_mhz": (_tt + ("ugf_mhz",), RATIO),
+        f"noise.in_{_load}_pa": (_tt + ("in_pa",), RATIO),
+        f"supply.idd_{_load}_ua": (_tt + ("idd_ua",), RATIO),
+        f"psrr.psrr_{_load}_db": (_tt + ("psrr_db",), DECIBELS),
+        f"offset.vos_{_load}_mv_3sigma": (_tt + ("vos_mv",), RATIO),
+        f"offset.vos_{_load}_mv_mean": (_tt + ("vos_mean_mv",), SIGNED),
+    })
+COMPARED.update({
+    "supply_worst.idd_pt_ua": (("supply_worst", "idd_ua", WORST_MOS), RATIO),
+    "supply_worst.idd_au_ua": (("supply_worst", "idd_ua", WORST_MOS), RATIO),
+    "drawn.tia_pair_um2": (("area_parts_um2", "tia_pair"), RATIO),
+    "drawn.tia_rnet_um2": (("area_parts_um2", "tia_rnet"), RATIO),
+})
+
+
+@dataclass(frozen=True)
 class Pair:
     figure: str
     predicted: float
     simulated: float
+    rule: Rule = RATIO
 
     @property
-    def ratio(self):
-        if self.simulated == 0 or self.predicted == 0:
-            return math.inf
-        return self.predicted / self.simulated
+    def measure(self):
+        return self.rule.measure(self.predicted, self.simulated)
 
     @property
     def passed(self):
-        ratio = self.ratio
-        return ratio > 0 and 1 / FACTOR < ratio < FACTOR
+        return self.rule.passed(self.predicted, self.simulated)
 
 
-def parse(text, corner="tt", benches=BENCHES):
-    """Figures of `signoff sim` output lines such as 'ac tt: rf=1.0004e+05, zt_pt=1.0005e+05'."""
+def parse(text, corner="tt", benches=BENCHES, prefix=None, samples=None):
+    """Figures of `signoff sim` output lines such as 'ac tt: rf=1.0004e+05, zt_pt=1.0005e+05'.
+
+    A mismatch figure prints as 'least..most(sigma s)'; its mean comes from the samples' own
+    values, {figure: [value, ...]}, where they are given."""
     figures = {}
     for line in text.splitlines():
         match = SIM_LINE.match(line)
-        if not match or match.group("bench") not in benches or match.group("corner") != corner:
+        if (not match or match.group("bench") not in benches or match.group("corner") != corner
+                or (match.group("mismatch") and match.group("bench") != "offset")):
             continue
         for entry in match.group("figures").split(","):
             name, equals, value = entry.strip().partition("=")
             if not equals or not FIGURE_NAME.fullmatch(name):
                 raise CompareError(f"can't read '{entry.strip()}' in: {line.strip()}")
-            key = f"{match.group('bench')}.{name}"
+            key = f"{prefix or match.group('bench')}.{name}"
             spread = SPREAD.match(value)
             try:
                 if spread:
@@ -78,30 +143,40 @@ def parse(text, corner="tt", benches=BENCHES):
                     figures[key] = float(value)
             except ValueError:
                 raise CompareError(f"figure {match.group('bench')}.{name}: '{value}' is not a number") from None
-    missing = [bench for bench in benches if not any(key.startswith(f"{bench}.") for key in figures)]
+    missing = [bench for bench in benches if not any(key.startswith(f"{prefix or bench}.") for key in figures)]
     if missing:
         raise CompareError(f"no figures from {', '.join(missing)} at {corner}")
     return figures
 
 
-def pairs(predicted, simulated):
-    """Every compared figure, predicted at tt beside simulated."""
+def lookup(sizes, path):
+    node = sizes
+    for key in path:
+        if not isinstance(node, dict) or key not in node:
+            raise CompareError(f"the sizing's output holds no {'.'.join(path)}")
+        node = node[key]
+    if isinstance(node, bool) or not isinstance(node, (int, float)):
+        raise CompareError(f"the sizing's output holds no number at {'.'.join(path)}")
+    return float(node)
+
+
+def pairs(sizes, simulated):
+    """Every compared figure, predicted beside simulated or drawn."""
     rows = []
-    for figure, name in COMPARED.items():
-        load = "pt" if "_pt" in figure else "au"
+    for figure, (path, rule) in COMPARED.items():
         if figure not in simulated:
-            raise CompareError(f"the benches print no {figure}")
-        side = predicted.get(load, {})
-        if name not in side:
-            raise CompareError(f"the sizing predicts no {name} for the {load} load")
-        rows.append(Pair(figure, float(side[name]), simulated[figure]))
+            raise CompareError(f"the runs give no {figure}")
+        rows.append(Pair(figure, lookup(sizes, path), simulated[figure], rule))
     return rows
 
 
-def run_benches(config, chip, out_dir):
+def sim(config, chip, out_dir, benches, corner, samples=0, at=None):
+    """One `signoff sim` run on the schematic, its output checked and kept in its folder."""
     out_dir = Path(out_dir)
-    command = ["signoff", "sim", config, *BENCHES, "--schematic", "--corner", "tt", "--samples", str(SAMPLES),
+    command = ["signoff", "sim", config, *benches, "--schematic", "--corner", corner, "--samples", str(samples),
                "-D", f"chip={chip}", "--out", str(out_dir)]
+    for name, value in (at or {}).items():
+        command += ["--at", f"{name}={value:g}"]
     try:
         result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
@@ -112,29 +187,93 @@ def run_benches(config, chip, out_dir):
     return result.stdout
 
 
+def figures_line(line):
+    match = SIM_LINE.match(line)
+    return bool(match) and all(FIGURE_ENTRY.fullmatch(entry.strip()) for entry in match.group("figures").split(","))
+
+
 def check_run(returncode, output, where):
     """Fail a run that broke or measured nothing.
 
-    A missed row also ends signoff sim with 1, and the comparison needs only the figures, so
-    that alone passes here."""
-    broken = [line for line in output.splitlines() if "not measured" in line or ": ngspice:" in line]
-    if returncode not in (0, 1) or broken:
-        raise CompareError(f"{where}: exit {returncode}{', ' + broken[0] if broken else ''}")
+    Every line must be a line of figures, a row met or missed, or the closing line. A missed row
+    also ends signoff sim with 1, and the comparison needs only the figures, so a run passes here
+    with exit 1 only where it printed a missed row and nothing else went wrong."""
+    unread = []
+    missed = 0
+    for line in output.splitlines():
+        if not line.strip() or ROW_MET.match(line) or line.startswith(CLOSING) or figures_line(line):
+            continue
+        if ROW_MISSED.match(line):
+            missed += 1
+            continue
+        unread.append(line.strip())
+    if unread:
+        raise CompareError(f"{where}: exit {returncode}, {unread[0]}")
+    if returncode == 0 or (returncode == 1 and missed):
+        return
+    raise CompareError(f"{where}: exit {returncode} with no missed row to explain it")
+
+
+def offset_means(out_dir, corner="tt", samples=SAMPLES):
+    """Mean of each offset figure over the mismatch samples, from the samples' own logs."""
+    folder = Path(out_dir) / "spec" / "offset"
+    found = sorted(path for path in folder.glob(f"{corner}_sample_*") if SAMPLE_FOLDER.match(path.name))
+    if len(found) != samples:
+        raise CompareError(f"{folder}: {len(found)} offset samples at {corner}, not {samples}")
+    values = {f"vos_{load}_mv": [] for load in LOADS}
+    for path in found:
+        try:
+            text = (path / "run.log").read_text()
+        except OSError as error:
+            raise CompareError(f"offset sample {path}: {error.strerror}") from None
+        printed = {}
+        for line in text.splitlines():
+            match = PRINTED.match(line.strip())
+            if match and match.group("name") in values:
+                try:
+                    printed[match.group("name")] = float(match.group("value"))
+                except ValueError:
+                    raise CompareError(f"offset sample {path}: {line.strip()} is not a number") from None
+        for name, column in values.items():
+            if name not in printed or not math.isfinite(printed[name]):
+                raise CompareError(f"offset sample {path} gives no {name}")
+            column.append(printed[name])
+    return {f"offset.{name}_mean": sum(column) / len(column) for name, column in values.items()}
+
+
+def drawn_areas(build):
+    areas = {}
+    for cell in ("tia_pair", "tia_rnet"):
+        try:
+            width, height = readback.box_um(Path(build) / f"{cell}.gds")
+        except readback.ReadbackError as error:
+            raise CompareError(str(error)) from error
+        areas[f"drawn.{cell}_um2"] = width * height
+    return areas
 
 
 def compare(sizes_path, config, out_dir):
-    sizes = json.loads(Path(sizes_path).read_text())
+    sizes_path = Path(sizes_path)
     try:
-        predicted = sizes["predicted"]["tt"]
-    except KeyError:
-        raise CompareError(f"{sizes_path} holds no prediction at tt") from None
-    simulated = parse(run_benches(config, sizes["chip"], out_dir))
-    return pairs(predicted, simulated)
+        sizes = json.loads(sizes_path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CompareError(f"{sizes_path} can't be read: {error}") from error
+    out_dir = Path(out_dir)
+    chip = sizes.get("chip")
+    if not isinstance(chip, str):
+        raise CompareError(f"{sizes_path} names no chip")
+
+    simulated = parse(sim(config, chip, out_dir / "tt", BENCHES, "tt", SAMPLES))
+    simulated.update(offset_means(out_dir / "tt"))
+    worst = sim(config, chip, out_dir / "worst", ("supply",), WORST_CORNER, at=WORST_AT)
+    simulated.update(parse(worst, WORST_CORNER, ("supply",), prefix="supply_worst"))
+    simulated.update(drawn_areas(sizes_path.parent))
+    return pairs(sizes, simulated)
 
 
 def report(rows):
-    lines = [f"{'figure':28} {'predicted':>12} {'simulated':>12} {'ratio':>7}  verdict"]
+    lines = [f"{'figure':28} {'predicted':>12} {'simulated':>12} {'measure':>9}  {'judged by':34} verdict"]
     for row in rows:
-        lines.append(f"{row.figure:28} {row.predicted:12.5g} {row.simulated:12.5g} {row.ratio:7.3f}  "
-                     f"{'pass' if row.passed else 'FAIL'}")
+        lines.append(f"{row.figure:28} {row.predicted:12.5g} {row.simulated:12.5g} {row.measure:9.3g}  "
+                     f"{row.rule.describe():34} {'pass' if row.passed else 'FAIL'}")
     return "\n".join(lines)

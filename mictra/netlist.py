@@ -8,6 +8,7 @@ from mictra import record
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 CELLS = ("tia_pair", "tia_rnet")
+WHOLE = ("devices", "passives")
 
 
 def _number(value):
@@ -38,15 +39,30 @@ def render(spec_path, out_dir):
     environment.filters["number"] = _number
     values = cell_values(size)
     cells = list(CELLS)
-    data = size["data"]
-    if "devices" in data:
-        values.update(devices=data["devices"], passives=data["passives"])
+
+    # A sizing output always draws the whole TIA, so a missing part stops it before anything is written.
+    if Path(spec_path).suffix == ".json":
+        data = size["data"]
+        for name in WHOLE:
+            if name not in data:
+                raise record.RecordError(f"spec file {spec_path}: missing field '{name}'")
+            if not isinstance(data[name], dict):
+                raise record.RecordError(f"spec file {spec_path}: field '{name}' must be a table, not {data[name]!r}")
+            values[name] = data[name]
         cells.append("tia")
+
+    texts = {}
+    for cell in cells:
+        try:
+            texts[cell] = environment.get_template(f"{cell}.spice.j2").render(**values)
+        except jinja2.UndefinedError as error:
+            raise record.RecordError(f"spec file {spec_path}: {cell} needs a field it lacks: {error}") from error
+
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in cells:
+    for cell, text in texts.items():
         path = out_dir / f"{cell}.spice"
-        path.write_text(environment.get_template(f"{cell}.spice.j2").render(**values))
+        path.write_text(text)
         written.append(path)
     return written

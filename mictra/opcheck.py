@@ -1,13 +1,17 @@
 """The gm/ID tables against a direct operating point of the kit's model, off the grid."""
 
-import tomllib
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from mictra import gmid, lookup
+from mictra import gmid, lookup, read_toml
 
 QUANTITIES = {"ID": "id_pct", "GM": "gm_pct", "CGG": "cgg_pct"}
 POINT_FIELDS = {"device": str, "region": str, "length_um": float, "vgs": float, "vds": float, "vsb": float}
+
+# gm/ID bands of the region labels at tt, edges included (1/V)
+BANDS = {"weak": (24.0, math.inf), "moderate": (10.0, 16.0), "strong": (0.0, 4.0)}
+BANDS_CORNER = "tt"
 
 
 class CheckError(ValueError):
@@ -49,12 +53,7 @@ def _number(value, where):
 
 def load_cases(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CheckError(f"case file {path}: {error.strerror}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"case file {path} is not valid TOML: {error}") from error
+    data = read_toml(path, "case file", CheckError)
 
     tolerance = data.get("tolerance")
     if not isinstance(tolerance, dict):
@@ -82,10 +81,49 @@ def load_cases(path):
                 values[name] = _number(entry[name], f"{where}: {name}")
         if values["device"] not in {device.key for device in gmid.DEVICES}:
             raise CheckError(f"{where}: unknown device '{values['device']}'")
+        if values["region"] not in BANDS:
+            raise CheckError(f"{where}: unknown region '{values['region']}', not one of {', '.join(BANDS)}")
         points.append(Point(**values))
     if not points:
         raise CheckError(f"case file {path} holds no [[point]]")
     return limits, points
+
+
+def in_band(region, gm_id):
+    """Whether gm/ID lies in the band of the region label."""
+    if region not in BANDS:
+        raise CheckError(f"unknown region '{region}', not one of {', '.join(BANDS)}")
+    if isinstance(gm_id, bool) or not isinstance(gm_id, (int, float)) or not math.isfinite(gm_id):
+        raise CheckError(f"gm/ID {gm_id!r} is not a finite number")
+    low, high = BANDS[region]
+    return low <= gm_id <= high and gm_id > 0
+
+
+def band_text(region):
+    low, high = BANDS[region]
+    if high == math.inf:
+        return f"{low:g} /V or more"
+    if low == 0:
+        return f"{high:g} /V or less"
+    return f"{low:g} to {high:g} /V"
+
+
+def check_regions(corner, points):
+    """Each point's gm/ID in the table against the band of its region label."""
+    outside = []
+    for index, point in enumerate(points):
+        device = corner[point.device]
+        bias = {"length_um": point.length_um, "vgs": point.vgs, "vds": point.vds, "vsb": point.vsb}
+        try:
+            gm_id = device.lookup("GM", **bias) / device.lookup("ID", **bias)
+        except lookup.TableError as error:
+            raise CheckError(f"point {index + 1}: {error}") from error
+        if not in_band(point.region, gm_id):
+            outside.append(f"point {index + 1} ({point.device} {point.region}, L = {point.length_um:g} um, "
+                           f"VGS = {point.vgs:g} V, VDS = {point.vds:g} V, VSB = {point.vsb:g} V) has gm/ID "
+                           f"{gm_id:.4g} /V, outside {band_text(point.region)}")
+    if outside:
+        raise CheckError(f"region labels at {corner.name}: " + "; ".join(outside))
 
 
 def direct(point, corner, run_dir):
@@ -102,6 +140,8 @@ def direct(point, corner, run_dir):
 def run(table_path, case_path, run_root):
     limits, points = load_cases(case_path)
     corner = lookup.load(table_path)
+    if corner.name == BANDS_CORNER:
+        check_regions(corner, points)
     rows = []
     for index, point in enumerate(points):
         measured = direct(point, corner.name, Path(run_root) / f"point{index + 1}")

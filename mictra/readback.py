@@ -89,3 +89,12 @@ def device_order(path):
             devices.append((center.x, ROLES[net.name]))
 
     return "".join(role for _, role in sorted(devices))
+
+
+def box_um(path):
+    """Width and height of a layout's top cell, in um."""
+    layout, top = _read(path)
+    box = top.dbbox()
+    if box.empty():
+        raise ReadbackError(f"layout {path} draws nothing")
+    return box.width(), box.height()

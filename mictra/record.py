@@ -13,6 +13,7 @@ from pathlib import Path
 from mictra import KIT
 
 GRID_UM = 0.005
+BOUNDS = ("min", "max")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "tia.limits.toml"
 
 # field: (type, least, greatest)
@@ -97,7 +98,9 @@ def check(data):
 
 
 def locked_rows(path=LIMITS):
-    """The specification's rows, {name: (bound, value)}, from the locked limits file."""
+    """The specification's rows, {name: {bound: value}}, from the locked limits file.
+
+    A row gives a min, a max or both, and a row with both holds its figure between them."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -105,17 +108,30 @@ def locked_rows(path=LIMITS):
         raise RecordError(f"locked limits {path} can't be read: {error}") from error
     rows = {}
     for entry in data.get("spec", []):
-        bounds = [bound for bound in ("min", "max") if bound in entry]
-        if len(bounds) != 1:
-            raise RecordError(f"locked limits {path}: row {entry.get('name')} needs one bound, not {bounds}")
-        rows[entry["name"]] = (bounds[0], float(entry[bounds[0]]))
+        bounds = {bound: entry[bound] for bound in BOUNDS if bound in entry}
+        if not bounds:
+            raise RecordError(f"locked limits {path}: row {entry.get('name')} has no min or max")
+        rows[entry["name"]] = {bound: _bound_value(entry.get("name"), bound, value, f"locked limits {path}: ")
+                               for bound, value in bounds.items()}
+        _check_order(entry.get("name"), rows[entry["name"]], f"locked limits {path}: ")
     if not rows:
         raise RecordError(f"locked limits {path} hold no row")
     return rows
 
 
+def _bound_value(name, bound, value, where=""):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RecordError(f"{where}row '{name}': {bound} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def _check_order(name, bounds, where=""):
+    if len(bounds) == 2 and not bounds["min"] < bounds["max"]:
+        raise RecordError(f"{where}row '{name}': min = {bounds['min']:g} is not below max = {bounds['max']:g}")
+
+
 def check_rows(data, locked):
-    """The spec file's rows, each a bound of the same kind as the locked row and no looser."""
+    """The spec file's rows, each with the same bounds as the locked row and none looser."""
     rows = data.get("rows")
     if not isinstance(rows, dict):
         raise RecordError("missing table 'rows'")
@@ -123,18 +139,24 @@ def check_rows(data, locked):
         if name not in locked:
             raise RecordError(f"row '{name}' is not a row of the specification")
     checked = {}
-    for name, (bound, limit) in locked.items():
+    for name, limits in locked.items():
         if name not in rows:
             raise RecordError(f"missing row '{name}'")
         entry = rows[name]
-        if not isinstance(entry, dict) or set(entry) != {bound}:
-            raise RecordError(f"row '{name}' must give exactly '{bound}', as the locked row does")
-        value = entry[bound]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise RecordError(f"row '{name}': {bound} must be a finite number, not {value!r}")
-        if (bound == "max" and value > limit) or (bound == "min" and value < limit):
-            raise RecordError(f"row '{name}': {bound} = {value} is looser than the locked {limit}")
-        checked[name] = (bound, float(value))
+        if not isinstance(entry, dict) or set(entry) != set(limits):
+            wanted = " and ".join(f"'{bound}'" for bound in BOUNDS if bound in limits)
+            raise RecordError(f"row '{name}' must give exactly {wanted}, as the locked row does")
+        bounds = {}
+        for bound in BOUNDS:
+            if bound not in limits:
+                continue
+            value = _bound_value(name, bound, entry[bound])
+            limit = limits[bound]
+            if (bound == "max" and value > limit) or (bound == "min" and value < limit):
+                raise RecordError(f"row '{name}': {bound} = {value:g} is looser than the locked {limit:g}")
+            bounds[bound] = value
+        _check_order(name, bounds)
+        checked[name] = bounds
     return checked
 
 

@@ -63,10 +63,13 @@ def _product(expression):
 
 
 def _parameter(path, block, name, where):
-    match = re.search(rf"(?:^|[\s+(]){re.escape(name)}\s*=\s*([-+0-9.eE*]+)", block, re.M)
+    match = re.search(rf"(?:^|[\s+(]){re.escape(name)}\s*=\s*([^\s)]+)", block, re.M)
     if not match:
         raise KitError(f"{path}: no parameter {name} in {where}")
-    return _product(match.group(1))
+    try:
+        return _product(match.group(1))
+    except KitError as error:
+        raise KitError(f"{path}: parameter {name} in {where}: {error}") from None
 
 
 # rppd
@@ -184,10 +187,12 @@ def read_pelgrom():
     model_path, model_text = _text("sg13g2_moshv_mod_mismatch.lib")
     constants = {}
     for device, prefix in MOS_DEVICES.items():
-        # The instance sigma must scale as 1/sqrt(m l w), or the constants mean something else.
+        # The instance sigma must scale as 1/sqrt(m l w) on every branch of the model (rfmode,
+        # fingers, source area), or the constants mean something else.
         for name in ("delvto", "factuo"):
-            pattern = rf"{name}='agauss\([01], {prefix}_{name}_mm/sqrt\(m\*l\*w\*1e12\)"
-            if not re.search(pattern, model_text):
+            pattern = re.compile(rf"{name}='agauss\([01], {prefix}_{name}_mm/sqrt\(m\*l\*w\*1e12\)")
+            uses = [line for line in model_text.splitlines() if f"{prefix}_{name}_mm" in line]
+            if not uses or not all(pattern.search(line) for line in uses):
                 raise KitError(f"{model_path}: {prefix}_{name}_mm no longer scales as 1/sqrt(m l w)")
         constants[device] = Pelgrom(*(_parameter(path, text, f"{prefix}_{name}_mm", "the mismatch file")
                                       for name in ("delvto", "factuo", "dw", "dl")))

@@ -592,10 +592,18 @@ def offset_sigma(pair, mirror, pair_length_um, mirror_length_um, pelgrom):
 
 
 def systematic_offset(pair, mirror, output, second):
-    """Input offset from the unequal drain voltages of the two sides, first_b at the second stage's VGS."""
-    excess = (pair.gds * (mirror.point.vgs - second.point.vgs)
-              - (output.point.density - mirror.point.density) * output.width_um)
-    return excess / pair.gm
+    """Input offset, v(vin) - v(vref), from the unequal drain voltages of the two sides.
+
+    first_b sits at the second stage's VGS and first_a at the mirror's, so side b's pair device
+    and mirror device see other drain voltages than side a's. The current left over on first_b
+    must be taken back by side a, which needs vin to move against it."""
+    difference = mirror.point.vgs - second.point.vgs
+    if output.point is mirror.point:
+        mirror_extra = -mirror.gds * difference
+    else:
+        mirror_extra = (output.point.density - mirror.point.density) * output.width_um
+    excess = pair.gds * difference - mirror_extra
+    return -excess / pair.gm
 
 
 # area

@@ -69,16 +69,17 @@ LENGTHS = {"pair": (1.0, 5.0), "mirror": (2.0, 20.0), "second": (0.5, 2.0)}
 TABLE_DEVICE = {"pair": "pch", "mirror": "nch", "second": "nch"}
 SOURCE_GRID_V = np.arange(0.1, 2.31, 0.05)
 
-# row kinds: figure in `predicted`, bound, sensible range of the limit, margin (scale or add)
+# row kinds: the bench's figure, the figure in `predicted` held to each bound, sensible range of
+# a limit, margin (scale or add)
 ROW_KINDS = {
-    "zt": ("zt_error_pct", "max", (0.0, 100.0), ("scale", 0.8)),
-    "bw": ("bw_mhz", "min", (0.0, 1000.0), ("scale", 1.1)),
-    "pm": ("pm_deg", "min", (0.0, 90.0), ("add", 11.0)),
-    "noise": ("in_pa", "max", (0.0, 100.0), ("scale", 0.98)),
-    "idd": ("idd_ua", "max", (0.0, 1000.0), ("scale", 0.95)),
-    "offset": ("vos_mv", "max", (0.0, 1000.0), ("scale", 0.8)),
-    "area": ("area_um2", "max", (0.0, 1e7), ("scale", 0.9)),
-    "psrr": ("psrr_db", "min", (0.0, 200.0), ("add", 2.0)),
+    "zt": ("zt_error_pct", {"max": "zt_error_pct"}, (0.0, 100.0), ("scale", 0.8)),
+    "bw": ("bw_mhz", {"min": "bw_mhz"}, (0.0, 1000.0), ("scale", 1.1)),
+    "pm": ("pm_deg", {"min": "pm_deg"}, (0.0, 90.0), ("add", 11.0)),
+    "noise": ("in_pa", {"max": "in_pa"}, (0.0, 100.0), ("scale", 0.98)),
+    "idd": ("idd_ua", {"max": "idd_ua"}, (0.0, 1000.0), ("scale", 0.95)),
+    "offset": ("vos_mv", {"min": "vos_low_mv", "max": "vos_high_mv"}, (-1000.0, 1000.0), ("scale", 0.8)),
+    "area": ("area_um2", {"max": "area_um2"}, (0.0, 1e7), ("scale", 0.9)),
+    "psrr": ("psrr_db", {"min": "psrr_db"}, (0.0, 200.0), ("add", 2.0)),
 }
 # The cap corners are margins of their own, so their rows only get a cushion for the rounding
 # to the grid and the surrogate's error.
@@ -96,6 +97,11 @@ SECOND_POLE_RATIO = 2.0
 SLEW_MARGIN = 1.15
 HEADROOM_V = 0.1
 NOISE_OBJECTIVE_WEIGHT = 10.0
+
+# why a row is out of reach
+FLOOR_REASON = "its floor lies past the limit at a corner, by analysis before optimising"
+BLOCKED_REASON = ("no sizing met it with every other row held, the supply row among them; the figure is "
+                  "the best found")
 
 # optimiser
 SLSQP_ITERATIONS = 60
@@ -136,6 +142,20 @@ class SizingError(ValueError):
     pass
 
 
+class Blocked(SizingError):
+    """No point meets every target; the worst one at the search's best point."""
+
+    def __init__(self, row, corner, slack, point=None, result=None):
+        super().__init__(f"no sizing meets every row: after SLSQP and {DE_GENERATIONS} generations of "
+                         f"differential evolution, {row} at {corner} still misses its target by "
+                         f"{-slack:.3g} of its limit")
+        self.row = row
+        self.corner = corner
+        self.slack = slack
+        self.point = point
+        self.result = result
+
+
 def snap(value_um, least=0.0):
     """Nearest point of the 5 nm grid, not below `least`."""
     return round(max(round(value_um / GRID_UM) * GRID_UM, least), 3)
@@ -151,26 +171,50 @@ def significant(value, digits=DIGITS):
 
 @dataclass(frozen=True)
 class Row:
+    """A row of the spec file: its figure at each load, held to a min, a max or both."""
     name: str
     kind: str
     load: str
-    figure: str
-    bound: str
-    limit: float
+    limits: dict
 
-    def target(self):
+    @property
+    def bounds(self):
+        return tuple(bound for bound in record.BOUNDS if bound in self.limits)
+
+    @property
+    def bound(self):
+        """The row's one bound; a row held at both ends has none."""
+        if len(self.limits) != 1:
+            raise SizingError(f"row '{self.name}' is held at both ends")
+        return self.bounds[0]
+
+    @property
+    def limit(self):
+        return self.limits[self.bound]
+
+    def figure(self, bound=None):
+        """The predicted figure held to a bound."""
+        return ROW_KINDS[self.kind][1][bound or self.bound]
+
+    def target(self, bound=None):
         """The limit with the optimiser's margin."""
+        bound = bound or self.bound
+        limit = self.limits[bound]
         mode, value = ROW_KINDS[self.kind][3]
-        return self.limit * value if mode == "scale" else self.limit + (value if self.bound == "min" else -value)
+        if mode == "scale":
+            return limit * value
+        return limit + (value if bound == "min" else -value)
 
-    def slack(self, value, target=None):
+    def slack(self, value, target=None, bound=None):
         """Normalised distance inside the target, negative where it fails."""
-        target = self.target() if target is None else target
-        scale = abs(self.limit) or 1.0
-        return (target - value) / scale if self.bound == "max" else (value - target) / scale
+        bound = bound or self.bound
+        target = self.target(bound) if target is None else target
+        scale = abs(self.limits[bound]) or 1.0
+        return (target - value) / scale if bound == "max" else (value - target) / scale
 
-    def passes(self, value):
-        return value <= self.limit if self.bound == "max" else value >= self.limit
+    def passes(self, value, bound=None):
+        bound = bound or self.bound
+        return value <= self.limits[bound] if bound == "max" else value >= self.limits[bound]
 
 
 def worst_of(values, bound):
@@ -206,18 +250,19 @@ def read_rows(checked, limits_path=LIMITS):
     """The spec's rows, already held to the locked limits by the record reader, with their figures."""
     figures = locked_figures(limits_path)
     rows = {}
-    for name, (bound, value) in checked.items():
+    for name, limits in checked.items():
         kind, load = _split(name)
         if kind not in ROW_KINDS or (kind != "area" and load not in LOADS):
             raise SizingError(f"row '{name}' has no figure in the sizing")
-        figure, kind_bound, (least, greatest), _ = ROW_KINDS[kind]
+        figure, predicted_figures, (least, greatest), _ = ROW_KINDS[kind]
         expected = figure if load is None else bench_name(figure, load)
-        if str(figures.get(name)).split(".")[-1] != expected or kind_bound != bound:
-            raise SizingError(f"row '{name}': the locked figure {figures.get(name)} ({bound}) is not the "
-                              f"sizing's {expected} ({kind_bound})")
-        if not least < value <= greatest:
-            raise SizingError(f"row '{name}': {bound} = {value:g} is outside {least:g} to {greatest:g}")
-        rows[name] = Row(name, kind, load, figure, bound, value)
+        if str(figures.get(name)).split(".")[-1] != expected or not set(limits) <= set(predicted_figures):
+            raise SizingError(f"row '{name}': the locked figure {figures.get(name)} ({', '.join(limits)}) is not "
+                              f"the sizing's {expected} ({', '.join(predicted_figures)})")
+        for bound, value in limits.items():
+            if not least < value <= greatest:
+                raise SizingError(f"row '{name}': {bound} = {value:g} is outside {least:g} to {greatest:g}")
+        rows[name] = Row(name, kind, load, dict(limits))
     return rows
 
 
@@ -558,14 +603,23 @@ def amplifier(operation, design, context, chip, kit, cap="cap_typ"):
         load_capacitance=chip.load_pf * 1e-12, wiring_capacitance=WIRING_F)
 
 
-def area(design, chip, fixed, kit):
-    """Block area: devices, cmim and rppd with the layout overhead factor."""
+def area_parts(design, chip, fixed):
+    """Area of the two drawn row cells, the input pair with its dummies and the resistor array with
+    its dummies, with the layout overhead factor."""
     mos = model.mos_area
     pair_unit = design.pair_width_um / 2
     fingers = max(design.pair_fingers, 1)
+    pair = 4 * mos(pair_unit, design.pair_length_um, fingers) + 2 * mos(pair_unit / fingers, design.pair_length_um, 1)
+    rnet = (chip.rf_segments + fixed.bias_segments + 2) * model.rppd_area(chip.segment_width_um,
+                                                                         fixed.segment_length_um)
+    return {"tia_pair": model.OVERHEAD * pair, "tia_rnet": model.OVERHEAD * rnet}
+
+
+def area(design, chip, fixed, kit):
+    """Block area: devices, cmim and rppd with the layout overhead factor."""
+    mos = model.mos_area
     parts = [
-        4 * mos(pair_unit, design.pair_length_um, fingers),
-        2 * mos(pair_unit / fingers, design.pair_length_um, 1),
+        sum(area_parts(design, chip, fixed).values()) / model.OVERHEAD,
         2 * mos(design.mirror_width_um, design.mirror_length_um, _fingers(design.mirror_width_um)),
         mos(design.second_width_um, design.second_length_um, _fingers(design.second_width_um)),
         mos(design.tail_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.tail_width_um)),
@@ -579,7 +633,6 @@ def area(design, chip, fixed, kit):
         model.cmim_area(design.cc_side_um, design.cc_side_um),
         model.cmim_area(design.cf_side_um, design.cf_side_um),
         model.rppd_area(RZ_WIDTH_UM, design.rz_length_um),
-        (chip.rf_segments + fixed.bias_segments + 2) * model.rppd_area(chip.segment_width_um, fixed.segment_length_um),
     ]
     return model.OVERHEAD * sum(parts)
 
@@ -608,7 +661,9 @@ def corner_figures(design, context, chip, fixed, kit, loads, exact):
     sigma = model.offset_sigma(operation.pair, operation.mirror, design.pair_length_um,
                                design.mirror_length_um, kit.pelgrom)
     figures = {}
+    systematic = model.systematic_offset(operation.pair, operation.mirror, operation.mirror_out, operation.second)
     for load, impedance in loads.items():
+        gain = dc_gain(amp.rf, load, impedance)
         network = model.Network(amp, impedance, refine=exact)
         ugf, pm = network.crossing()
         noise, shares = model.input_noise(network)
@@ -619,7 +674,10 @@ def corner_figures(design, context, chip, fixed, kit, loads, exact):
             "ugf_mhz": ugf / 1e6,
             "in_pa": noise * 1e12,
             "idd_ua": operation.supply * 1e6,
-            "vos_mv": 3 * sigma * dc_gain(amp.rf, load, impedance) * 1e3,
+            "vos_mv": 3 * sigma * gain * 1e3,
+            "vos_mean_mv": systematic * gain * 1e3,
+            "vos_low_mv": (systematic - 3 * sigma) * gain * 1e3,
+            "vos_high_mv": (systematic + 3 * sigma) * gain * 1e3,
             "psrr_db": model.psrr_db(network),
             "bw_cap_wcs_mhz": model.Network(high, impedance, exact).bandwidth() / 1e6,
             "pm_cap_bcs_deg": model.Network(low, impedance, exact).crossing()[1],
@@ -696,11 +754,20 @@ def evaluate(design, state, exact=False):
     return Evaluation(results, worst, area(design, state.chip, state.fixed, state.kit))
 
 
-def row_values(row, evaluation):
-    """The row's figure at each corner, the worst over the loads it names."""
+def row_values(row, evaluation, bound=None):
+    """The row's figure held to a bound, at each corner."""
     if row.kind == "area":
         return {corner: evaluation.area for corner in CORNERS}
-    return {corner: evaluation.results[corner][2][row.load][row.figure] for corner in CORNERS}
+    figure = row.figure(bound)
+    return {corner: evaluation.results[corner][2][row.load][figure] for corner in CORNERS}
+
+
+def worst_case(row, evaluation):
+    """The corner, bound and value where the row lies furthest from its limit, and that slack."""
+    cases = [(row.slack(value, row.limits[bound], bound), corner, bound, value)
+             for bound in row.bounds for corner, value in row_values(row, evaluation, bound).items()]
+    slack, corner, bound, value = min(cases, key=lambda case: case[0])
+    return corner, bound, value, slack
 
 
 def checks(evaluation, state, margin=True):
@@ -712,10 +779,12 @@ def checks(evaluation, state, margin=True):
     for row in state.rows.values():
         if row.name in state.out_of_reach:
             continue
-        target = row.target() if margin else row.limit
-        for corner, value in row_values(row, evaluation).items():
-            entries.append((row.name, corner, row.slack(value, target)))
+        for bound in row.bounds:
+            target = row.target(bound) if margin else row.limits[bound]
+            for corner, value in row_values(row, evaluation, bound).items():
+                entries.append((row.name, corner, row.slack(value, target, bound)))
         if row.kind == "idd":
+            target = row.target() if margin else row.limit
             entries.append((row.name, "worst allowed case", row.slack(evaluation.worst_supply * 1e6, target)))
         if row.kind == "bw":
             for corner in CORNERS:
@@ -739,8 +808,11 @@ def checks(evaluation, state, margin=True):
     return entries
 
 
-def added(row, value, floor):
-    """How far a row's figure lies past its floor, in units of its limit."""
+def added(row, value, floor, bound=None):
+    """How far a row's figure lies past its floor, or past its limit where it has no floor, in
+    units of its limit."""
+    if floor is None:
+        return -row.slack(value, row.limits[bound or row.bound], bound)
     if row.kind == "noise":
         return math.sqrt(max(value ** 2 - floor ** 2, 0.0)) / row.limit
     return (value - floor) / abs(row.limit)
@@ -756,8 +828,8 @@ def objective(evaluation, state):
     value = supply / NOISE_OBJECTIVE_WEIGHT
     for name in state.out_of_reach:
         row = state.rows[name]
-        excess = {corner: added(row, figure, state.floors[name][corner])
-                  for corner, figure in row_values(row, evaluation).items()}
+        excess = {(bound, corner): added(row, figure, state.floors[name][corner], bound)
+                  for bound in row.bounds for corner, figure in row_values(row, evaluation, bound).items()}
         value += worst_of(excess, "max")[1]
     return value
 
@@ -870,6 +942,7 @@ class State:
     temperature_factor: float
     floors: dict = None
     out_of_reach: tuple = ()
+    reasons: dict = None
 
 
 def load_tables(folder):
@@ -904,6 +977,7 @@ def prepare(spec, tables_folder=TABLES, limits=LIMITS):
     state.floors = floors(rows, state)
     state.out_of_reach = tuple(sorted(name for name, row in rows.items()
                                       if any(past_limit(row, value) for value in state.floors[name].values())))
+    state.reasons = {name: FLOOR_REASON for name in state.out_of_reach}
     return state
 
 
@@ -1023,13 +1097,60 @@ def optimise(state):
         updating="deferred", workers=1, callback=feasible)
     if problem.worst(search.x)[2] < FEASIBLE:
         row, corner, slack = problem.worst(search.x)
-        raise SizingError(f"no sizing meets every row: after SLSQP and {DE_GENERATIONS} generations of "
-                          f"differential evolution, {row} at {corner} still misses its target by "
-                          f"{-slack:.3g} of its limit")
+        raise Blocked(row, corner, slack, search.x, problem._at(search.x))
     result = problem.minimise(search.x)
     return problem.best(), {"method": "differential evolution, then SLSQP", "generations": int(search.nit),
                             "iterations": int(result.nit), "evaluations": problem.count,
                             "ending": ending(result, problem)}
+
+
+def blocking_row(name, rows):
+    """The spec row behind a constraint's name, or None for a constraint of the sizing's own."""
+    base = name.split(" at ")[0]
+    return base if base in rows else None
+
+
+def candidate_kinds(blocked, state):
+    """Kinds of spec rows that miss their targets at the search's best point, the worst first and
+    the supply last."""
+    misses = {}
+    for name, _, slack in (blocked.result[2] if blocked.result else [(blocked.row, blocked.corner, blocked.slack)]):
+        row = blocking_row(name, state.rows)
+        if row is None or slack >= FEASIBLE or row in state.out_of_reach:
+            continue
+        kind = state.rows[row].kind
+        misses[kind] = min(misses.get(kind, 0.0), slack)
+    return sorted(misses, key=lambda kind: (kind == "idd", misses[kind]))
+
+
+def optimise_relaxing(state):
+    """Optimise, and where no point meets every row, set the rows that block out of reach and look
+    for their best figures with every other row held.
+
+    The rows that block are found by trial: for each kind of row that misses its target at the
+    search's best point, its rows (both loads) leave the constraints and SLSQP starts again from
+    that point. The first kind that frees a point is taken. The supply rows are tried last,
+    because the supply is what the sizing spends to meet the other rows. A constraint of the
+    sizing's own (headroom, drive, slew, second pole), or two kinds that block together, still
+    stop the tool."""
+    try:
+        return optimise(state)
+    except Blocked as blocked:
+        for kind in candidate_kinds(blocked, state):
+            names = tuple(name for name, row in state.rows.items() if row.kind == kind)
+            trial = replace(state, out_of_reach=tuple(sorted(set(state.out_of_reach) | set(names))),
+                            reasons=dict(state.reasons, **{name: BLOCKED_REASON for name in names
+                                                           if name not in state.out_of_reach}))
+            problem = Problem(trial)
+            result = problem.minimise(blocked.point)
+            best = problem.best()
+            if best is not None:
+                state.out_of_reach, state.reasons = trial.out_of_reach, trial.reasons
+                return best, {"method": "differential evolution found no point meeting every row; SLSQP "
+                                        f"from its best point with the {kind} rows out of reach",
+                              "generations": DE_GENERATIONS, "iterations": int(result.nit),
+                              "evaluations": problem.count, "ending": ending(result, problem)}
+        raise
 
 
 def ending(result, problem):
@@ -1128,9 +1249,14 @@ def failures(evaluation, state):
 def size(spec, tables_folder=TABLES, limits=LIMITS):
     """The sizing output of a spec file, as a dict ready for JSON."""
     state = prepare(spec, tables_folder, limits)
-    x, run = optimise(state)
+    x, run = optimise_relaxing(state)
     design = drawn(design_from(to_physical(x), state))
     evaluation = evaluate(design, state, exact=True)
+
+    # A row set out of reach with the others of its kind may still be met.
+    state.out_of_reach = tuple(name for name in state.out_of_reach
+                               if state.reasons[name] == FLOOR_REASON
+                               or worst_case(state.rows[name], evaluation)[3] < 0)
     missed = failures(evaluation, state)
     if missed:
         row, corner, slack = min(missed, key=lambda entry: entry[2])
@@ -1141,10 +1267,10 @@ def size(spec, tables_folder=TABLES, limits=LIMITS):
     out_of_reach = {}
     for name in state.out_of_reach:
         row = state.rows[name]
-        values = row_values(row, evaluation)
-        corner, worst = worst_of(values, row.bound)
-        out_of_reach[name] = {"limit": row.limit, "floor": state.floors[name], "predicted": values,
-                              "worst": {"corner": corner, "value": worst}}
+        corner, bound, value, _ = worst_case(row, evaluation)
+        out_of_reach[name] = {"limits": row.limits, "reason": state.reasons[name], "floor": state.floors[name],
+                              "predicted": {bound: row_values(row, evaluation, bound) for bound in row.bounds},
+                              "worst": {"corner": corner, "bound": bound, "value": value}}
     return {
         "generated_by": f"mictra size {spec_name(spec)}",
         "chip": chip.name, "kit": chip.kit, "rf_ohm": chip.rf_ohm, "vdd": chip.vdd, "vref": chip.vref,
@@ -1169,6 +1295,7 @@ def size(spec, tables_folder=TABLES, limits=LIMITS):
             "temperature_factor": state.temperature_factor,
         }),
         "area_um2": significant(evaluation.area),
+        "area_parts_um2": rounded(area_parts(design, chip, fixed)),
         "out_of_reach": rounded(out_of_reach),
         "floors": rounded(state.floors),
         "optimiser": run,
@@ -1208,7 +1335,17 @@ def summary(result):
     for figure in SUMMARY_FIGURES:
         lines.append(f"{figure:16}" + "".join(f"{result['predicted'][corner][load][figure]:>13g}"
                                              for corner, load in columns))
-    for name, entry in result["out_of_reach"].items():
-        floors = ", ".join(f"{corner} {value:g}" for corner, value in entry["floor"].items())
-        lines.append(f"out of reach: {name}, limit {entry['limit']:g}, floor {floors}")
+    lines += out_of_reach_lines(result)
     return "\n".join(lines)
+
+
+def out_of_reach_lines(result):
+    """A line for each row out of reach: its limits, best figure, floor and why."""
+    lines = []
+    for name, entry in result["out_of_reach"].items():
+        limits = ", ".join(f"{bound} {value:g}" for bound, value in entry["limits"].items())
+        worst = entry["worst"]
+        floors = ", ".join(f"{corner} {value:g}" for corner, value in entry["floor"].items() if value is not None)
+        lines.append(f"out of reach: {name} ({limits}), best {worst['value']:.4g} at {worst['corner']}"
+                     f"{', floor ' + floors if floors else ''}: {entry['reason']}")
+    return lines

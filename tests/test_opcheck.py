@@ -1,8 +1,12 @@
 """The gm/ID table check: its judging, its worst pick and its case file."""
 
+from dataclasses import replace
+
 import pytest
 
-from mictra.opcheck import CheckError, Point, Row, load_cases, worst
+from helpers import ROOT
+from mictra import lookup, opcheck
+from mictra.opcheck import CheckError, Point, Row, check_regions, in_band, load_cases, worst
 
 POINT = Point("nch", "weak", 1.25, 0.545, 1.25, 0.25)
 CASES = "tests/cases/gmid_op_points.toml"
@@ -84,3 +88,87 @@ def test_broken_case_file_fails(tmp_path, name):
 def test_missing_case_file_fails(tmp_path):
     with pytest.raises(CheckError, match="No such file"):
         load_cases(tmp_path / "absent.toml")
+
+
+# region labels against gm/ID at tt
+
+@pytest.fixture(scope="module")
+def tt_table():
+    table = lookup.load(ROOT / "build" / "gmid" / "tt.npz")
+    assert table.name == "tt"
+    return table
+
+
+def case_text():
+    return (ROOT / CASES).read_text()
+
+
+def relabelled(tmp_path, old, new):
+    """The committed case file with one point's lines changed."""
+    text = case_text()
+    assert text.count(old) == 1
+    path = tmp_path / "cases.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("index", range(len(load_cases(CASES)[1])), ids=lambda index: f"point{index + 1}")
+def test_each_committed_point_lies_in_its_band_at_tt(tt_table, index):
+    _, points = load_cases(CASES)
+    check_regions(tt_table, [points[index]])
+
+
+@pytest.mark.parametrize("region, gm_id, inside", [
+    ("weak", 24.001, True), ("weak", 23.999, False), ("weak", 24.0, True),
+    ("moderate", 9.999, False), ("moderate", 10.001, True), ("moderate", 10.0, True),
+    ("moderate", 15.999, True), ("moderate", 16.001, False), ("moderate", 16.0, True),
+    ("strong", 3.999, True), ("strong", 4.001, False), ("strong", 4.0, True),
+    ("strong", 0.0, False), ("strong", -1.0, False),
+])
+def test_band_edges(region, gm_id, inside):
+    assert in_band(region, gm_id) is inside
+
+
+@pytest.mark.parametrize("gm_id", [float("nan"), float("inf"), "20", None])
+def test_garbled_gm_id_fails(gm_id):
+    with pytest.raises(CheckError, match="not a finite number"):
+        in_band("weak", gm_id)
+
+
+def test_unknown_region_label_fails():
+    with pytest.raises(CheckError, match="unknown region 'medium'"):
+        in_band("medium", 12.0)
+
+
+# point 3: nch at L = 0.625 um, VGS = 0.715 V, gm/ID near 15.9 at tt
+POINT_3 = 'region = "moderate"\nlength_um = 0.625\n'
+
+
+def test_unknown_region_label_in_a_case_file_fails(tmp_path):
+    cases = relabelled(tmp_path, POINT_3, POINT_3.replace("moderate", "medium"))
+    with pytest.raises(CheckError, match="point 3: unknown region 'medium'"):
+        load_cases(cases)
+
+
+def test_a_point_outside_its_band_is_named(tt_table):
+    _, points = load_cases(CASES)
+    points[2] = replace(points[2], region="strong")
+    with pytest.raises(CheckError, match=r"point 3 \(nch strong, L = 0.625 um.*outside 4 /V or less"):
+        check_regions(tt_table, points)
+
+
+def test_run_at_tt_stops_on_a_label_before_any_simulation(tmp_path):
+    cases = relabelled(tmp_path, POINT_3, POINT_3.replace("moderate", "weak"))
+    with pytest.raises(CheckError, match=r"point 3 \(nch weak.*outside 24 /V or more"):
+        opcheck.run(ROOT / "build" / "gmid" / "tt.npz", cases, tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_run_at_another_corner_leaves_the_labels_alone(tmp_path):
+    text = case_text()
+    head = text[:text.index("[[point]]")]
+    point = '[[point]]\ndevice = "nch"\nregion = "weak"\nlength_um = 0.625\nvgs = 0.715\nvds = 0.55\nvsb = 0.05\n'
+    cases = tmp_path / "cases.toml"
+    cases.write_text(head + point)
+    rows = opcheck.run(ROOT / "build" / "gmid" / "ss.npz", cases, tmp_path / "runs")
+    assert [row.quantity for row in rows] == ["ID", "GM", "CGG"]

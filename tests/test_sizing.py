@@ -7,6 +7,7 @@ import pytest
 
 from helpers import ROOT, SPEC, spec_with
 from mictra import lookup, sizing_kit, spice, tia
+from mictra import sizing_model as model
 from mictra.record import RecordError
 
 
@@ -43,8 +44,8 @@ def test_worst_of_nothing_fails():
 
 def test_rows_carry_their_bench_figures():
     rows = rows_of(SPEC)
-    assert rows["zt_au"].figure == "zt_error_pct" and rows["zt_au"].load == "au"
-    assert rows["area"].figure == "area_um2" and rows["area"].load is None
+    assert rows["zt_au"].figure() == "zt_error_pct" and rows["zt_au"].load == "au"
+    assert rows["area"].figure() == "area_um2" and rows["area"].load is None
     assert tia.bench_name("in_pa", "pt") == "in_pt_pa"
 
 
@@ -58,7 +59,24 @@ def test_a_figure_just_past_its_limit_fails(name, step):
 
 def test_margins_lie_inside_the_limits():
     for row in rows_of(SPEC).values():
-        assert row.passes(row.target()) and row.target() != row.limit, row.name
+        for bound in row.bounds:
+            target = row.target(bound)
+            assert row.passes(target, bound) and target != row.limits[bound], (row.name, bound)
+
+
+@pytest.mark.parametrize("value, bound, passes", [(-5.000001, "min", False), (-4.999999, "min", True),
+                                                  (4.999999, "max", True), (5.000001, "max", False)])
+def test_offset_is_held_at_both_ends(value, bound, passes):
+    row = rows_of(SPEC)["offset_au"]
+    assert row.bounds == ("min", "max")
+    assert row.passes(value, bound) is passes
+    assert (row.slack(value, row.limits[bound], bound) >= 0) is passes
+    assert row.figure(bound) == {"min": "vos_low_mv", "max": "vos_high_mv"}[bound]
+
+
+def test_a_row_held_at_both_ends_has_no_single_bound():
+    with pytest.raises(tia.SizingError, match="offset_pt' is held at both ends"):
+        rows_of(SPEC)["offset_pt"].limit
 
 
 @pytest.mark.parametrize("old, new, error, message", [
@@ -169,3 +187,29 @@ def test_drawn_widths_keep_fingers_on_the_grid():
         fingers = tia._fingers(drawn)
         assert abs(drawn / fingers / tia.GRID_UM - round(drawn / fingers / tia.GRID_UM)) < 1e-6
         assert drawn / fingers <= tia.MAX_FINGER_UM + 1e-9 and math.isclose(drawn, width, rel_tol=0.01)
+
+
+# systematic offset against a hand calculation
+
+def device(vgs, current, gm_id, gds_id, density=1e-6, width_um=10.0):
+    point = model.OperatingPoint(vgs=vgs, vt=0.5, vdsat=0.2, density=density, gm_id=gm_id, gds_id=gds_id, gmb_id=0.0,
+                                 cgs_w=0.0, cgd_w=0.0, cgb_w=0.0, cdd_w=0.0, sth_w=0.0, sfl_w=0.0)
+    return model.Device(point, width_um, current)
+
+
+def test_systematic_offset_against_a_hand_calculation():
+    # pair: gm 200 uS, gds 0.5 uS; mirror gds 0.2 uS; first_a at 1.3 V, first_b at 0.7 V.
+    # Side b's pair device sees 0.6 V more VSD and gives 0.3 uA more, its mirror device 0.6 V
+    # less VDS and takes 0.12 uA less, so 0.42 uA is left on first_b. Side a must take it back,
+    # which needs vin 0.42 uA / 200 uS = 2.1 mV below vref.
+    pair = device(1.0, 10e-6, 20.0, 0.05)
+    mirror = device(1.3, 10e-6, 5.0, 0.02)
+    second = device(0.7, 20e-6, 15.0, 0.05)
+    assert model.systematic_offset(pair, mirror, mirror, second) == pytest.approx(-2.1e-3)
+
+    # the mirror's output device at its own drain voltage gives the same
+    output = device(1.3, 10e-6, 5.0, 0.02, density=1e-6 - 0.12e-6 / 10.0)
+    assert model.systematic_offset(pair, mirror, output, second) == pytest.approx(-2.1e-3)
+
+    # first_b above first_a turns the sign
+    assert model.systematic_offset(pair, mirror, mirror, device(1.6, 20e-6, 15.0, 0.05)) == pytest.approx(1.05e-3)

@@ -30,21 +30,22 @@ def test_rf47k_noise_is_out_of_reach_with_its_floors(rf47k):
 def test_rf47k_meets_every_other_row_in_prediction(rf47k):
     rows = record.load(SPECS / "rf47k.toml")["rows"]
     checked = 0
-    for name, (bound, limit) in rows.items():
+    for name, limits in rows.items():
         if name in rf47k["out_of_reach"]:
             continue
         kind, _, load = name.partition("_")
-        if kind == "area":
-            values = [rf47k["area_um2"]]
-        else:
-            figure = tia.ROW_KINDS[kind][0]
-            values = [rf47k["predicted"][corner][load][figure] for corner in tia.CORNERS]
-            if kind == "idd":
-                values += list(rf47k["supply_worst"]["idd_ua"].values())
-        for value in values:
-            assert (value <= limit if bound == "max" else value >= limit), (name, value)
-            checked += 1
-    assert checked == 3 * 12 + 2 * 3 + 1
+        for bound, limit in limits.items():
+            if kind == "area":
+                values = [rf47k["area_um2"]]
+            else:
+                figure = tia.ROW_KINDS[kind][1][bound]
+                values = [rf47k["predicted"][corner][load][figure] for corner in tia.CORNERS]
+                if kind == "idd":
+                    values += list(rf47k["supply_worst"]["idd_ua"].values())
+            for value in values:
+                assert (value <= limit if bound == "max" else value >= limit), (name, bound, value)
+                checked += 1
+    assert checked == 3 * 14 + 2 * 3 + 1
 
 
 def test_gbw_is_gm_over_two_pi_cc_at_tt(rf47k):
@@ -84,11 +85,56 @@ def test_the_same_spec_gives_the_same_sizes(rf47k):
     assert json.dumps(again, sort_keys=True) == json.dumps(rf47k, sort_keys=True)
 
 
-def test_an_infeasible_row_stops_the_tool_naming_it(tmp_path, monkeypatch):
+@pytest.fixture(scope="module")
+def rf68k():
+    return tia.size(ROOT / "tests" / "cases" / "rf68k.toml")
+
+
+def test_a_chip_whose_amplifier_share_does_not_fit_gets_its_noise_rows_out_of_reach(rf68k):
+    assert set(rf68k["out_of_reach"]) == {"noise_pt", "noise_au"}
+    for entry in rf68k["out_of_reach"].values():
+        assert entry["reason"] == tia.BLOCKED_REASON
+        assert entry["limits"] == {"max": 0.6}
+
+        # Rf alone meets the row at every corner, so the floor let it pass into the optimiser
+        assert max(entry["floor"].values()) < 0.6 < entry["worst"]["value"]
+    assert rf68k["out_of_reach"]["noise_au"]["worst"]["corner"] == "ss_rbcs"
+
+
+def test_the_supply_row_is_held_where_the_noise_rows_give(rf68k):
+    assert max(rf68k["supply_worst"]["idd_ua"].values()) <= 60.0
+    for corner in tia.CORNERS:
+        assert rf68k["predicted"][corner]["pt"]["idd_ua"] <= 60.0
+
+
+def test_an_unreachable_row_is_reported_with_its_best_figure(tmp_path, monkeypatch):
     lines = (SPECS / "rf100k.toml").read_text().replace("bw_au = {min = 1.0}", "bw_au = {min = 60.0}")
     spec = tmp_path / "rf100k.toml"
     spec.write_text(lines)
+    monkeypatch.setattr(tia, "DE_GENERATIONS", 1)
+    result = tia.size(spec)
+    assert set(result["out_of_reach"]) == {"bw_au"}
+    entry = result["out_of_reach"]["bw_au"]
+    assert entry["reason"] == tia.BLOCKED_REASON and entry["floor"]["tt"] is None
+    assert 1.0 < entry["worst"]["value"] < 60.0
+    assert entry["worst"]["value"] == min(entry["predicted"]["min"].values())
+
+
+def test_a_constraint_of_the_sizing_own_still_stops_the_tool(monkeypatch):
+    monkeypatch.setattr(tia, "SECOND_POLE_RATIO", 50.0)
     monkeypatch.setattr(tia, "SLSQP_ITERATIONS", 3)
     monkeypatch.setattr(tia, "DE_GENERATIONS", 1)
-    with pytest.raises(tia.SizingError, match=r"after SLSQP and 1 generations .* bw_au.* at (tt|ss_rbcs|ff_rwcs)"):
-        tia.size(spec)
+    with pytest.raises(tia.SizingError, match=r"after SLSQP and 1 generations .* second pole at (tt|ss_rbcs|ff_rwcs)"):
+        tia.size(SPECS / "rf100k.toml")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_supply_rows_are_tried_last(order):
+    rows = tia.read_rows(record.load(SPECS / "rf100k.toml")["rows"])
+    state = tia.State(None, rows, None, None, None, {}, {}, 1.0, {}, (), {})
+    entries = [("idd_pt", "worst allowed case", -0.2), ("noise_au", "ss_rbcs", -0.05),
+               ("bw_au at cap_wcs", "tt", -0.01), ("headroom mirror", "tt", -0.5)]
+    if order:
+        entries.reverse()
+    blocked = tia.Blocked("idd_pt", "worst allowed case", -0.2, None, (0.0, None, entries))
+    assert tia.candidate_kinds(blocked, state) == ["noise", "bw", "idd"]

@@ -36,11 +36,14 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 | `make loads-check` | the electrode subcircuits against their models in ngspice |
 | `make sizing` | `mictra size specs/<chip>.toml` into `build/<chip>/tia.json` |
 | `make netlists`, `make cells` | schematics and GDS files from `tia.json` |
-| `make compare` | predicted figures beside the schematic's simulated ones at tt |
+| `make compare` | predicted figures beside the schematic's simulated ones at tt and at the worst allowed supply case, and beside the drawn cells' areas |
+| `make points` | the benches at points of our own (`benches/tia/points.toml`) that the TIA notes quote, for both chips |
 | `make signoff` | `signoff run signoff/tia.toml -D chip=<chip>` |
 
-The Python package installs with `pip install -e '.[test]'` into `.venv`, which `make` uses.
-`.ci/run` does the whole set-up from nothing and then calls `make test`.
+`make` sets up its own Python. When `.venv` is missing or older than `pyproject.toml`, every
+target that runs Python first makes it with `$PYTHON_EXE` (`python3` when that is not set) and
+installs the package into it with `pip install -e '.[test]'`. `.ci/run` checks the machine's
+tools and then calls `make` and `make test`.
 
 ## Tools it needs
 

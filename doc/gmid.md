@@ -60,8 +60,11 @@ gm/ID against ID/W, fT and intrinsic gain for five lengths.
 ## Checks
 
 `make gmid-check` holds the tt, ss and ff tables to a direct operating point of the kit's model
-at twelve bias points, six for each device in all three regions, every one off the grid in
-every axis (`tests/cases/gmid_op_points.toml`). The limits are 1 % for ID and gm and 2 % for
+at thirteen bias points of both devices in all three regions, every one off the grid in every
+axis (`tests/cases/gmid_op_points.toml`). At tt it first holds each point's gm/ID to the band of
+its region label (weak 24 /V or more, moderate 10 to 16, strong 4 or less). All thirteen lie
+inside, the nearest to an edge being the nch moderate points at L 0.625 um (15.87 /V) and
+0.775 um (10.14 /V). The limits are 1 % for ID and gm and 2 % for
 Cgg. The worst errors of the run `make gmid-check` on the tables of `make -j5 tables`:
 
 | corner | worst error | where |
@@ -73,7 +76,10 @@ Cgg. The worst errors of the run `make gmid-check` on the tables of `make -j5 ta
 Two tests compare the noise densities and capacitances with other analyses at one point
 (tt, L = 1 um, VGS 1.0 V, VDS 1.6 V, VSB 0.5 V). STH + SFL agrees with an ngspice `.noise` run
 at 10 kHz within 0.1 % for both devices, and CGG, CGS, CGD and CGB agree with an AC analysis to
-four digits.
+four digits. gm is also held to a deck of its own, a central difference of ID over VGS plus and
+minus 5 mV at 0.905 V (`tests/test_gmid_gm.py`), within 2 %. The table reads +0.63 % for the nch
+at L 1 um and -0.13 % for the pch at L 2 um, and most of the nch figure is the difference's own
+curvature error, which falls to +0.11 % with a 1 mV step.
 
 ## Cost
 

@@ -37,9 +37,25 @@ moves both alike. The start-up branch draws about 0.8 uA from its two long pull-
 gm/ID tables. It also holds rows of our own: the second stage's standing current against the
 peak output current for 40 mV at 1 MHz into the gold load, the tail against the slew rate,
 bandwidth at cap_wcs, phase margin at cap_bcs, saturation headroom of every device, and the
-second pole above twice the Pt-black loop crossover. A row whose floor is past its limit (the
-noise of the 47 kOhm chip, whose Rf alone gives 0.626 pA/rtHz at res_bcs) becomes an objective
-and is reported out of reach.
+second pole above twice the Pt-black loop crossover. The offset rows are held at both ends, as
+the systematic offset plus and minus three sigma of the Pelgrom estimate.
+
+A row whose floor is past its limit (the noise of the 47 kOhm chip, whose Rf alone gives 0.626
+pA/rtHz at res_bcs) becomes an objective and is reported out of reach before the optimiser
+starts. A row can also block every point without a floor past its limit, when the amplifier's
+share does not fit under the supply row. Then the tool tries each kind of row that misses at
+the best point of the differential evolution, takes both loads of that kind out of the
+constraints, and runs SLSQP again from that point with their excess as the objective. The first
+kind that frees a point is reported out of reach with its best figure, and the supply rows are
+tried last, because the supply is what the sizing spends. `mictra size` prints each such row
+on stderr and writes it into `out_of_reach` of `tia.json` with its reason. A constraint of the
+sizing's own (headroom, drive, slew, second pole) that blocks still stops the tool with the row
+and corner named.
+
+For example, `mictra size tests/cases/rf68k.toml` (our own 68 kOhm case, which differs from the
+first chip only in its name and Rf) gives both noise rows out of reach, with 0.6825 pA/rtHz
+(gold) and 0.623 (Pt-black) at ss_rbcs as the best found, against floors of 0.47 to 0.52. The
+supply at the worst allowed case is then 56.7 uA.
 
 The model carries wiring allowances of 0.2 pF on vin, 50 fF on first_b and on the node between
 Rz and Cc, and 0.3 pF on out until the block is laid out. Its phase margin reads up to 6 deg
@@ -79,27 +95,65 @@ psrr startup drive --schematic --corner CORNER` (add `-D chip=rf47k` for the sec
 The 47 kOhm chip meets every row at the other two corners too, but noise, which reads 0.682 to
 0.814 pA/rtHz against its floor of 0.567 to 0.626 and is out of reach.
 
-The offset over 40 mismatch samples at tt (`signoff sim signoff/tia.toml offset --schematic
---corner tt --samples 40`) on the 100 kOhm chip has a sigma of 0.40 mV (Pt-black) and 0.47 mV
-(gold) around a systematic offset of about -0.8 mV. The sign-off tool judges the mean plus three
-sigma of the signed figure against the 5 mV row (0.36 and 0.54 mV), so the lower end (-2.0 and
--2.3 mV) is read here and not judged by it.
+The offset rows hold both ends of the mean plus and minus three sigma within 5 mV. Over 40
+mismatch samples at tt (`signoff sim signoff/tia.toml offset --schematic --corner tt --samples
+40`) the 100 kOhm chip has a sigma of 0.40 mV (Pt-black) and 0.47 mV (gold) around a systematic
+offset of -0.83 and -0.88 mV, so the ends lie at -2.03 to 0.36 mV and -2.30 to 0.54 mV. The
+lower end is the one that binds. The systematic offset is negative because the mirror's diode
+sits at about 1.33 V and first_b at the second stage's VGS of about 0.68 V, so side b's pair
+device gets more drain voltage and its mirror device less, and the current left over on first_b
+must be taken back through vin.
 
-With the wiring allowances added to the schematic as capacitors (0.2 pF on vin, 50 fF on first_b
-and on the compensation node, 0.3 pF on out), the Pt-black phase margin stays at 76.0 deg or more
-on rf100k and 71.9 deg or more on rf47k at the three corners. The gold bandwidth of rf100k at
-res_wcs, cap_wcs, 60 C and 3.0 V is 1.045 MHz with mos_ss. These runs copy the sign-off tool's
-decks outside the project and are not part of CI.
+`make points` runs the benches at points that the three corners don't cover, listed in
+`benches/tia/points.toml`, and prints the table below. With the wiring allowances hung on the
+schematic as capacitors, the Pt-black phase margin of rf100k is 76.0 deg or more at the three
+corners, and 70.5 deg or more with the cmim at cap_bcs. For rf47k the figures are 71.4 and 66.9
+deg. Without the allowances, rf47k keeps 77.0 deg or more at cap_bcs. The gold bandwidth at
+mos_ss, res_wcs, cap_wcs, 60 C and 3.0 V is 1.045 MHz on rf100k and 1.054 MHz on rf47k, so that
+crossing passes by 4.5 %.
 
-`make compare` runs the benches at tt and prints every predicted figure beside the simulated
-one. On both chips all 16 pairs lie within a factor of 1.25.
+| run | rf100k Pt-black / gold | rf47k Pt-black / gold |
+|---|---|---|
+| phase margin with allowances, tt (deg) | 78.4 / 97.7 | 73.5 / 95.4 |
+| the same, ss_rbcs | 76.0 / 97.8 | 71.4 / 95.2 |
+| the same, ff_rwcs | 80.5 / 97.4 | 75.4 / 95.4 |
+| with allowances and cap_bcs, tt | 73.0 / 95.8 | 69.0 / 93.6 |
+| the same, ss_rbcs | 70.5 / 95.5 | 66.9 / 93.1 |
+| the same, ff_rwcs | 75.1 / 95.7 | 70.9 / 93.8 |
+| cap_bcs without allowances, tt | 84.7 / 97.1 | 79.1 / 95.1 |
+| the same, ss_rbcs | 82.2 / 97.1 | 77.0 / 94.8 |
+| the same, ff_rwcs | 86.7 / 96.9 | 81.0 / 95.1 |
+| bandwidth at mos_ss, res_wcs, cap_wcs, 60 C, 3.0 V (MHz) | 3.98 / 1.045 | 5.23 / 1.054 |
+
+`make points` also runs the loop bench at tt without allowances, and a test holds that run to
+the phase margins of `signoff sim` at tt within 0.01 deg.
+
+`make compare` runs the benches at tt and the supply bench at ss_rbcs, 60 C and 3.6 V, reads the
+drawn cells' boxes, and prints every predicted figure beside the simulated or drawn one with the
+rule it is judged by. Positive figures are held as a ratio within a factor of 2. PSRR is held as
+a difference under 6 dB, and phase margin as a difference under 11 deg, the margin that the
+sizing adds to the row. The Zt error is close to 100 / T for a loop gain T at 10 kHz, so its
+ratio is the ratio of the loop gains it implies. The systematic offset must have the simulated
+mean's sign and lie within a factor of 2 of it. On rf100k all 22 pairs pass, the widest being
+the Pt-black crossover (0.84) and the gold PSRR (1.97 dB):
+
+| figure | predicted | simulated or drawn |
+|---|---|---|
+| systematic offset, Pt-black / gold (mV) | -0.97 / -0.99 | -0.83 / -0.88 |
+| supply at ss_rbcs, 60 C, 3.6 V (uA) | 56.4 | 55.3 |
+| `tia_pair` area (um2) | 1610 | 1577 |
+| `tia_rnet` area (um2) | 1886 | 1790 |
 
 ## Known weaknesses
 
 - The pair's n-well sits at vdd, so vdd reaches vin through the gate-to-well capacitance, and
   Pt-black PSRR has about 1.1 dB of margin.
 - The supply current at 60 C is scaled from 27 C tables with the bias law and rppd's
-  temperature terms, not simulated.
+  temperature terms. `make compare` holds it to one run at ss_rbcs, 60 C and 3.6 V, and the
+  other hot corners are not simulated yet.
+- The search for a row that blocks takes one kind of row at a time. Where two kinds block
+  together, or where the differential evolution's best point misses the row that really blocks,
+  the tool stops and names the row, and a chip team must read the trade-off themselves.
 - The whole block is not laid out yet, so no row is held after extraction, and the wiring
   allowances are estimates.
 - An open or dry electrode is not a load of the specification, and no bench runs it.
