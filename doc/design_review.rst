@@ -36,7 +36,7 @@ Findings of the first review
      - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
      - medium
      - The current is budgeted at res_bcs, 60 C and 3.6 V with the start-up branch included, which gives about 47 uA typical. That case joins the crossings for the supply and noise rows.
-     - Partly. The sizing budgets the supply at res_bcs, 60 C and 3.6 V (54 uA for rf100k), and the supply bench gives 47.9 uA at ss_rbcs. The crossings run (section Corners) is not built yet, so the 60 C figure is scaled, not simulated.
+     - Partly. The sizing budgets the supply at res_bcs, 60 C and 3.6 V (56.4 uA for rf100k), and ``make compare`` runs the supply bench at ss_rbcs, 60 C and 3.6 V (55.3 uA). The crossings run (section Corners) is not built yet, so the other MOS corners at 60 C are scaled, not simulated.
    * - 5
      - With a 25 mV VGS step, linear interpolation is 5 to 6.6 % off in ID and gm in weak inversion, 2.7 % at the pair's point and 14 % between L = 5 and 10 um. The planned 1 % table test fails off the grid.
      - medium

@@ -102,6 +102,7 @@ NOISE_OBJECTIVE_WEIGHT = 10.0
 FLOOR_REASON = "its floor lies past the limit at a corner, by analysis before optimising"
 BLOCKED_REASON = ("no sizing met it with every other row held, the supply row among them; the figure is "
                   "the best found")
+SUPPLY_BLOCKED_REASON = "no sizing met it with every other row held; the figure is the least found"
 
 # optimiser
 SLSQP_ITERATIONS = 60
@@ -1138,8 +1139,9 @@ def optimise_relaxing(state):
     except Blocked as blocked:
         for kind in candidate_kinds(blocked, state):
             names = tuple(name for name, row in state.rows.items() if row.kind == kind)
+            reason = SUPPLY_BLOCKED_REASON if kind == "idd" else BLOCKED_REASON
             trial = replace(state, out_of_reach=tuple(sorted(set(state.out_of_reach) | set(names))),
-                            reasons=dict(state.reasons, **{name: BLOCKED_REASON for name in names
+                            reasons=dict(state.reasons, **{name: reason for name in names
                                                            if name not in state.out_of_reach}))
             problem = Problem(trial)
             result = problem.minimise(blocked.point)
