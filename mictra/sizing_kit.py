@@ -104,22 +104,28 @@ class Rppd:
                     + self.edge_f_per_um * (length_um + self.head_length_um + width_um))
 
 
-def read_rppd():
-    corner_path, corner_text = _text("cornerRES.lib")
-    sheet = {}
-    for corner in RES_CORNERS:
-        block = _block(corner_path, corner_text, f".LIB {corner}", ".ENDL")
-        sheet[corner] = _parameter(corner_path, block, "rsh_rppd", corner)
+def _corner_values(name, corners, parameter):
+    """A parameter of each corner's .LIB block in a corner library."""
+    path, text = _text(name)
+    return {corner: _parameter(path, _block(path, text, f".LIB {corner}", ".ENDL"), parameter, corner)
+            for corner in corners}
 
+
+def read_rppd():
+    sheet = _corner_values("cornerRES.lib", RES_CORNERS, "rsh_rppd")
     path, text = _text("resistors_mod.lib")
     subcircuit = _block(path, text, ".subckt rppd", ".ends")
     model = _block(path, subcircuit + "\n.ends", ".model res_rppd", ".ends")
-    weff = re.search(r"\+weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", subcircuit)
+    weff = re.search(r"\+weff\s*=\s*w\s*\+\s*([^\s)]+)", subcircuit)
     if not weff:
         raise KitError(f"{path}: rppd's weff is no longer w plus a constant")
+    try:
+        width_offset_m = float(weff.group(1))
+    except ValueError:
+        raise KitError(f"{path}: rppd's weff adds '{weff.group(1)}', which is not a number") from None
     return Rppd(
         sheet_ohm=sheet,
-        width_offset_um=float(weff.group(1)) * 1e6 + _parameter(path, model, "xw", "res_rppd"),
+        width_offset_um=width_offset_m * 1e6 + _parameter(path, model, "xw", "res_rppd"),
         head_ohm_um=_parameter(path, subcircuit, "rzspec", "rppd") * 1e6,
         head_length_um=_parameter(path, subcircuit, "lhead", "rppd") * 1e6,
         area_f_per_um2=_parameter(path, subcircuit, "cax", "rppd"),
@@ -149,11 +155,7 @@ class Cmim:
 
 
 def read_cmim():
-    corner_path, corner_text = _text("cornerCAP.lib")
-    area = {}
-    for corner in CAP_CORNERS:
-        block = _block(corner_path, corner_text, f".LIB {corner}", ".ENDL")
-        area[corner] = _parameter(corner_path, block, "cap_carea", corner)
+    area = _corner_values("cornerCAP.lib", CAP_CORNERS, "cap_carea")
     path, text = _text("capacitors_mod.lib")
     model = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", text, re.M | re.I)
     if not model:

@@ -70,6 +70,8 @@ EDITS = {
                           r"cornerRES.lib: no block '\.LIB res_bcs'"),
     "weff not w plus a constant": ("resistors_mod.lib", "+weff=w+0.006e-6\n", "+weff=w*1.006\n", "",
                                    "resistors_mod.lib: rppd's weff is no longer w plus a constant"),
+    "weff constant garbled": ("resistors_mod.lib", "+weff=w+0.006e-6\n", "+weff=w+0.006x-6\n", "",
+                              "resistors_mod.lib: rppd's weff adds '0.006x-6', which is not a number"),
     "cmim_core gone": ("capacitors_mod.lib", CMIM_CORE, "\n", "", "capacitors_mod.lib: no model cmim_core"),
     "cmim_core CJ fixed": ("capacitors_mod.lib", CMIM_CORE, CMIM_CORE.replace("CJ=cap_carea", "CJ=1.5E-15"), "",
                            "capacitors_mod.lib: cmim_core no longer takes CJ from cap_carea"),
