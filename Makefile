@@ -16,10 +16,14 @@ NETLISTS := $(CELLS:%=$(BUILD)/%.spice) $(BUILD)/tia.spice
 CORNERS := tt ss ff sf fs
 GMID := build/gmid
 TABLES := $(CORNERS:%=$(GMID)/%.npz)
+
+# the sizing reads tt, ss and ff at 27 C and at both ends of the operating range
+SIZING_CORNERS := tt ss ff
+SIZING_TABLES := $(foreach corner,$(SIZING_CORNERS),$(GMID)/$(corner).npz $(GMID)/$(corner)-0C.npz $(GMID)/$(corner)-60C.npz)
 KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 MOS_MODELS := $(wildcard $(KIT_MODELS)/cornerMOShv.lib $(KIT_MODELS)/sg13g2_moshv_*.lib)
 
-.PHONY: all cells netlists sizing tables gmid-check charts compare points test pytest signoff clean
+.PHONY: all cells netlists sizing tables gmid-check charts compare points crossings test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: sizing netlists cells
@@ -48,10 +52,17 @@ tables: $(TABLES)
 $(GMID)/%.npz: mictra/gmid.py $(MOS_MODELS) | $(STAMP)
 	$(PYTHON) -m mictra gmid --corner $* --out $(GMID)
 
+$(GMID)/%-0C.npz: mictra/gmid.py $(MOS_MODELS) | $(STAMP)
+	$(PYTHON) -m mictra gmid --corner $* --temp 0 --out $(GMID)
+
+$(GMID)/%-60C.npz: mictra/gmid.py $(MOS_MODELS) | $(STAMP)
+	$(PYTHON) -m mictra gmid --corner $* --temp 60 --out $(GMID)
+
 # the sizing reads tt, ss and ff
-gmid-check: $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz | $(STAMP)
-	for corner in tt ss ff; do \
-	    $(PYTHON) -m mictra gmid-check --table $(GMID)/$$corner.npz --runs $(GMID)/check-$$corner || exit 1; \
+gmid-check: $(SIZING_TABLES) | $(STAMP)
+	for table in $(SIZING_TABLES); do \
+	    name=$$(basename $$table .npz); \
+	    $(PYTHON) -m mictra gmid-check --table $$table --runs $(GMID)/check-$$name || exit 1; \
 	done
 
 charts: $(GMID)/tt.npz | $(STAMP)
@@ -64,7 +75,7 @@ sizing: $(SIZES)
 SIZING_SOURCES := mictra/tia.py mictra/sizing_model.py mictra/sizing_kit.py mictra/lookup.py mictra/record.py \
 	mictra/electrode.py benches/loads/constants.toml signoff/tia.limits.toml
 
-$(SIZES): $(SPEC) $(SIZING_SOURCES) $(GMID)/tt.npz $(GMID)/ss.npz $(GMID)/ff.npz | $(STAMP)
+$(SIZES): $(SPEC) $(SIZING_SOURCES) $(SIZING_TABLES) | $(STAMP)
 	@mkdir -p $(BUILD)
 	$(PYTHON) -m mictra size $(SPEC) --out $@
 
@@ -81,6 +92,12 @@ points: | $(STAMP)
 	$(MAKE) CHIP=rf100k netlists
 	$(MAKE) CHIP=rf47k netlists
 	$(PYTHON) -m mictra points --out build/points
+
+# every bench at every vertex of the operating range, outside CI
+CROSSINGS_DOC := doc/crossings$(if $(filter rf100k,$(CHIP)),,-$(CHIP)).md
+
+crossings: netlists | $(STAMP)
+	$(PYTHON) -m mictra crossings --chip $(CHIP) --out build/crossings/$(CHIP) --doc $(CROSSINGS_DOC)
 
 # electrode loads, generated into benches/loads and doc, committed
 .PHONY: loads loads-check

@@ -3,7 +3,7 @@ Design review
 
 The plan for the TIA and the temperature monitor went through one round of design review, held before any design work. The reviewers had no part in the plan and got only the requirements and the plan. They worked concrete cases with the kit's models in ngspice and found nine faults. The numbers in the first table are theirs, from the Design review of the architecture. Parts of the plan are named by section of the Mictra architecture.
 
-So far the project holds the gm/ID tables, the electrode loads, the sizing of both chips, the TIA's schematic with its benches, and two layout cells, the PMOS input pair ``tia_pair`` and the rppd resistor array ``tia_rnet``. The whole block is not laid out yet, so every figure below is a schematic figure. Where a covering test or run is not built yet, the table names the part of the plan that brings it.
+So far the project holds the gm/ID tables, the electrode loads, the sizing of both chips, the TIA's schematic with its benches and its run over the operating range, and two layout cells, the PMOS input pair ``tia_pair`` and the rppd resistor array ``tia_rnet``. The whole block is not laid out yet, so every figure below is a schematic figure. Where a covering test or run is not built yet, the table names the part of the plan that brings it.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 87.4 deg with Pt-black at ss_rbcs (81.9 deg on rf47k). ``make compare`` holds the predicted margin to the bench. The Miller capacitor fault (section Faults) is not built yet.
+     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 73.2 deg with Pt-black at ss_rbcs (70.1 deg on rf47k), and 66.3 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the bench. The Miller capacitor fault (section Faults) is not built yet.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
@@ -31,12 +31,12 @@ Findings of the first review
      - At ss_rbcs with the gold load the pair gives 14.9 nV/rtHz at 10 kHz and a 40/10 um NMOS mirror 8 nV. That is 16.9 nV in all against a 16.2 nV allowance, so the input noise is 0.612 pA/rtHz.
      - medium
      - Noise is budgeted device by device from the tables' thermal and flicker densities (pair 13 nV, mirror 4 nV or less). The mirror runs in strong inversion with long L, or with rppd source degeneration.
-     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.585 pA/rtHz with the gold load at ss_rbcs. ``make compare`` holds the predicted noise to the bench.
+     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.552 pA/rtHz with the gold load at ss_rbcs, and 0.585 at mos_ss, res_bcs, 60 C and 3.0 V, the worst vertex of the operating range. ``make compare`` holds the predicted noise to the bench at tt and at ss_rbcs, 60 C, 3.6 V.
    * - 4
      - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
      - medium
      - The current is budgeted at res_bcs, 60 C and 3.6 V with the start-up branch included, which gives about 47 uA typical. That case joins the crossings for the supply and noise rows.
-     - Partly. The sizing budgets the supply at res_bcs, 60 C and 3.6 V (56.4 uA for rf100k), and ``make compare`` runs the supply bench at ss_rbcs, 60 C and 3.6 V (55.3 uA). The crossings run (section Corners) is not built yet, so the other MOS corners at 60 C are scaled, not simulated.
+     - Yes on the schematic. The sizing solves the supply on 60 C tables at res_bcs and 3.6 V (56.7 uA for rf100k), and ``make compare`` holds that to the supply bench at ss_rbcs, 60 C and 3.6 V (56.3 uA). ``make crossings`` runs the supply bench at all 80 vertices of the operating range (at most 56.5 uA, at mos_sf, res_bcs, 60 C, 3.6 V).
    * - 5
      - With a 25 mV VGS step, linear interpolation is 5 to 6.6 % off in ID and gm in weak inversion, 2.7 % at the pair's point and 14 % between L = 5 and 10 um. The planned 1 % table test fails off the grid.
      - medium
@@ -244,12 +244,12 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The Pt-black margin lost 9 deg for 0.1 pF on first_b, and fell to 51.5 deg at ss_rbcs with 0.2 pF on vin, 50 fF on first_b and on the compensation node and 0.3 pF on out.
      - high
      - Cf held at 0.25 pF or more, and wiring allowances on vin, first_b, the compensation node and out in the sizing model.
-     - The loop bench at three corners (82 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 76.0 deg or more on rf100k and 71.4 deg or more on rf47k at the three corners, outside CI.
+     - The loop bench at three corners (74.0 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 65.9 deg or more on rf100k and 63.4 deg or more on rf47k at the three corners, outside CI.
    * - 16
      - The model's phase margin read 5 to 6 deg above the bench, and rf47k fell to 52.1 deg with cap_bcs at ss_rbcs while its prediction passed.
      - high
-     - The phase margin targets carry 6 deg more.
-     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 77.0 deg or more at the three corners (66.9 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
+     - The phase margin targets carry 6 deg more. Since the pair grew for the noise at 60 C, the model reads 6.5 to 8 deg above the bench, and the targets carry 8.5 deg more.
+     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 69.2 deg or more at the three corners (58.4 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
    * - 17
      - With the Pt-black resistance doubled or the electrode open the margin fell to 52.7 and 42.4 deg.
      - medium
@@ -259,7 +259,7 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The gold bandwidth fell to 0.98 MHz at res_wcs, cap_wcs, 60 C and 3.0 V, which the 27 C cap_wcs check could not see.
      - medium
      - The bandwidth target at cap_wcs rose from 1.06 to 1.12 times the limit.
-     - ``make points`` runs the ac bench at that crossing and gives 1.045 MHz on rf100k and 1.054 MHz on rf47k. The crossings run stays pending.
+     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.178 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.627 MHz on rf47k.
    * - 19
      - The second-pole guard took the pole from a two-node formula that a large Rz makes wrong, so it passed while the non-dominant poles took 60 deg.
      - low
@@ -301,10 +301,31 @@ of their own, the set-up of a fresh clone) were repairs of the tools and their t
      - A spec file that differed from the first chip only in its name and Rf was refused with no output, because the amplifier's noise share did not fit under the supply row while Rf alone met the noise row.
      - medium
      - Where no point meets every row, the tool finds the kind of row that blocks by trial, supply last, and writes ``tia.json`` with those rows out of reach and their best figures.
-     - A test that sizes our own 68 kOhm case to an output with both noise rows out of reach (best 0.6825 pA/rtHz at ss_rbcs), and a test that a constraint of the sizing's own still stops the tool.
+     - A test that sizes our own 68 kOhm case to an output with both noise rows out of reach (best 0.6825 pA/rtHz at ss_rbcs then, 0.726 since the sizing holds the ends of the operating range), and a test that a constraint of the sizing's own still stops the tool.
    * - 24
      - The TIA notes and this table quoted five figures from decks copied outside the project.
      - low
      - The decks are the project's benches, run at points of our own by ``make points``.
      - ``make points``. Two quoted figures moved when rerun (71.9 to 71.4 deg, and 75.6 deg is struck), and the new ones stand in their place.
 
+Findings of the layout plan's review
+------------------------------------
+
+A second turn of review read the changed sections of the plan (Layout, The temperature monitor,
+Corners, CI and run time) and worked cases by hand and in ngspice. Its findings are numbered on
+from the tables above, and those whose parts are not built yet join this table with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - A crossing list that misses the worst vertex. The mirror's saturation margin was -5 mV only where mos_ff, res_bcs, 60 C and 3.6 V meet, and the planned list ran mos_ff with res_bcs only at 27 C and 3.3 V. No crossing bench printed a saturation margin. The same review run found the gold noise at 0.604 to 0.621 pA/rtHz at res_bcs and 60 C.
+     - high
+     - Every bench at every vertex of the operating range (80), and an operating-point bench that prints each device's vds - vdsat. The sizing reads tables at 0 and 60 C and holds the supply, the noise and every margin at the ends of the range. The binding cases stay in CI as rows and a corner of our own: ``sat_margin`` (at least 50 mV), the noise rows again over the range, start-up at 3.6 V as well as 3.0 V, and the corner ff_rbcs.
+     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 107.6 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.

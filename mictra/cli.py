@@ -1,10 +1,11 @@
 """The mictra command."""
 
 import argparse
+import os
 import sys
 
-from mictra import (charts, compare, electrode, gmid, loadcheck, lookup, netlist, opcheck, points, record, sizing_kit,
-                    tia)
+from mictra import (charts, compare, crossings, electrode, gmid, loadcheck, lookup, netlist, opcheck, points, record,
+                    sizing_kit, tia)
 
 
 def verdict(rows, check, sense):
@@ -23,10 +24,12 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="size the TIA of a chip and predict its figures")
     sizing.add_argument("spec", help="spec file, such as specs/rf100k.toml")
     sizing.add_argument("--out", help="sizing output (default build/CHIP/tia.json)")
-    sizing.add_argument("--tables", default="build/gmid", help="folder of the tt, ss and ff gm/ID tables")
+    sizing.add_argument("--tables", default="build/gmid", help="folder of the tt, ss and ff gm/ID tables at 0, 27 and 60 C")
     tables = commands.add_parser("gmid", help="simulate the gm/ID tables of the hv MOS devices")
     tables.add_argument("--corner", action="append", choices=gmid.CORNERS,
                         help="MOS corner, may be repeated (default all five)")
+    tables.add_argument("--temp", type=float, default=gmid.TEMP_C, choices=gmid.TEMPERATURES_C,
+                        help="temperature in C (default 27)")
     tables.add_argument("--out", default="build/gmid", help="folder for the tables and run folders")
     check = commands.add_parser("gmid-check", help="hold a gm/ID table to direct operating points")
     check.add_argument("--table", default="build/gmid/tt.npz")
@@ -44,7 +47,7 @@ def main(argv=None):
     load_check.add_argument("--constants", default=str(electrode.CONSTANTS))
     load_check.add_argument("--loads", default=str(electrode.LOADS))
     load_check.add_argument("--runs", default=str(loadcheck.RUNS), help="folder for the ngspice runs")
-    side = commands.add_parser("compare", help="predicted figures beside the schematic's simulated ones at tt")
+    side = commands.add_parser("compare", help="predicted figures beside the schematic's simulated ones")
     side.add_argument("--sizes", default="build/rf100k/tia.json", help="the sizing's output")
     side.add_argument("--config", default="signoff/tia.toml")
     side.add_argument("--out", default="build/rf100k/compare", help="folder for the runs")
@@ -52,6 +55,11 @@ def main(argv=None):
     spots.add_argument("--points", default=str(points.POINTS))
     spots.add_argument("--build", default="build", help="folder holding each chip's tia.spice")
     spots.add_argument("--out", default="build/points", help="folder for the runs")
+    vertices = commands.add_parser("crossings", help="every TIA bench at every vertex of the operating range")
+    vertices.add_argument("--chip", default="rf100k")
+    vertices.add_argument("--out", help="folder for the runs and the CSV (default build/crossings/CHIP)")
+    vertices.add_argument("--doc", default="doc/crossings.md")
+    vertices.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="vertices at once")
     arguments = parser.parse_args(argv)
 
     try:
@@ -68,9 +76,10 @@ def main(argv=None):
                 print(f"mictra size: {result['chip']}: {line}", file=sys.stderr)
         elif arguments.command == "gmid":
             for corner in arguments.corner or gmid.CORNERS:
-                print(f"wrote {gmid.build(corner, arguments.out)}")
+                print(f"wrote {gmid.build(corner, arguments.out, arguments.temp)}")
         elif arguments.command == "gmid-check":
             rows = opcheck.run(arguments.table, arguments.cases, arguments.runs)
+            print(f"gm/ID table {arguments.table}")
             print(opcheck.report(rows))
             worst = opcheck.worst(rows)
             print(f"worst: {worst.point.device} {worst.point.region} {worst.quantity} "
@@ -82,6 +91,19 @@ def main(argv=None):
             return verdict(rows, "prediction against simulation", "within a factor of 2")
         elif arguments.command == "points":
             print(points.report(points.run_all(points.load(arguments.points), arguments.build, arguments.out)))
+        elif arguments.command == "crossings":
+            out = arguments.out or f"build/crossings/{arguments.chip}"
+            command = (f"mictra crossings --chip {arguments.chip} --out {out} --doc {arguments.doc} "
+                       f"--workers {arguments.workers}")
+            # Exit with 2 where a run can't be read, since 1 is kept for a miss.
+            try:
+                missed = crossings.check(arguments.chip, out, arguments.doc, arguments.workers, command)
+            except crossings.CrossingsError as error:
+                print(f"mictra: {error}", file=sys.stderr)
+                return 2
+            print(crossings.summary(missed))
+            print(f"wrote {arguments.doc} and {out}/crossings.csv")
+            return 1 if missed else 0
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
                 print(f"wrote {path}")

@@ -1,10 +1,11 @@
 """The sizing's predicted figures beside simulated and drawn ones.
 
 The benches run through `signoff sim` on the schematic at tt, the offset over 40 mismatch
-samples, and the supply bench once more at the sizing's worst allowed case. The areas of the
-drawn row cells are read from their GDS files. Each figure is judged by the rule that suits its
-kind: a ratio for positive quantities, a difference for decibels and degrees, and a signed ratio
-for the systematic offset, each set to fail at a factor of 2 or its equivalent.
+samples; the supply and noise benches run once more at the sizing's worst allowed case, and the
+operating-point bench where the mirror's saturation margin is least. The areas of the drawn row
+cells are read from their GDS files. Each figure is judged by the rule that suits its kind: a
+ratio for positive quantities, a difference for decibels, degrees and millivolts, and a signed
+ratio for the systematic offset, each set to fail at a factor of 2 or its equivalent.
 """
 
 import json
@@ -35,6 +36,13 @@ PRINTED = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)\s*$")
 WORST_CORNER = "ss_rbcs"
 WORST_MOS = "ss"
 WORST_AT = {"temp": tia.WORST_TEMP_C, "vdd": tia.WORST_VDD}
+WORST_POINT = tia.range_name(WORST_MOS, tia.WORST_RES, tia.WORST_TEMP_C, tia.WORST_VDD)
+
+# The mirror's saturation margin is least with mos_ff at res_bcs, 60 C and 3.6 V.
+MARGIN_CORNER = "ff_rbcs"
+MARGIN_MOS = "ff"
+MARGIN_AT = WORST_AT
+MARGIN_POINT = tia.range_name(MARGIN_MOS, tia.WORST_RES, tia.WORST_TEMP_C, tia.WORST_VDD)
 
 
 class CompareError(ValueError):
@@ -76,9 +84,14 @@ SIGNED = Rule("signed", FACTOR)
 # 6 dB is a factor of 2 in the quantity behind a decibel figure.
 DECIBELS = Rule("difference", 20 * math.log10(FACTOR), "dB")
 
-# The sizing holds each phase margin 11 deg above its row, so a prediction within that of the
-# bench keeps the row met.
-DEGREES = Rule("difference", tia.ROW_KINDS["pm"][3][1], "deg")
+# 11 deg is the cushion the sizing first held each phase margin to above its row. It stays
+# fixed, so that a wider margin in the sizing never widens the comparison.
+DEGREES = Rule("difference", 11.0, "deg")
+
+# The sizing holds every saturation margin 100 mV and the row asks 50 mV, so a prediction within
+# 50 mV of the bench keeps the row met.
+MARGIN_ROW_MV = 50.0
+MILLIVOLTS = Rule("difference", tia.HEADROOM_V * 1e3 - MARGIN_ROW_MV, "mV")
 
 # bench figure: where the sizing's output holds its prediction, and the rule
 COMPARED = {}
@@ -98,9 +111,15 @@ for _load in LOADS:
 COMPARED.update({
     "supply_worst.idd_pt_ua": (("supply_worst", "idd_ua", WORST_MOS), RATIO),
     "supply_worst.idd_au_ua": (("supply_worst", "idd_ua", WORST_MOS), RATIO),
+    "range_noise.in_pt_pa": (("range", WORST_POINT, "pt", "in_pa"), RATIO),
+    "range_noise.in_au_pa": (("range", WORST_POINT, "au", "in_pa"), RATIO),
+    "range_op.margin_mirror_b_mv": (("range", MARGIN_POINT, "headroom", "mirror"), MILLIVOLTS),
     "drawn.tia_pair_um2": (("area_parts_um2", "tia_pair"), RATIO),
     "drawn.tia_rnet_um2": (("area_parts_um2", "tia_rnet"), RATIO),
 })
+
+# figure: factor from the sizing's unit to the bench's
+SCALES = {"range_op.margin_mirror_b_mv": 1e3}
 
 
 @dataclass(frozen=True)
@@ -119,22 +138,29 @@ class Pair:
         return self.rule.passed(self.predicted, self.simulated)
 
 
-def parse(text, corner="tt", benches=BENCHES, prefix=None, samples=None):
-    """Figures of `signoff sim` output lines such as 'ac tt: rf=1.0004e+05, zt_pt=1.0005e+05'.
+def parse(text, corner="tt", benches=BENCHES, prefixes=None, at=None, samples=None):
+    """Figures of `signoff sim` output lines such as 'ac tt: rf=1.0004e+05, zt_pt=1.0005e+05',
+    each named by its bench or by the bench's entry in prefixes.
+
+    Only the lines at the point `at`, {name: value}, are read, and without it only the lines that
+    name no point. A row held over the operating range prints its bench once more at each point
+    of the range, and those lines would otherwise overwrite the nominal figures.
 
     A mismatch figure prints as 'least..most(sigma s)'; its mean comes from the samples' own
     values, {figure: [value, ...]}, where they are given."""
+    prefixes = prefixes or {}
     figures = {}
     for line in text.splitlines():
         match = SIM_LINE.match(line)
         if (not match or match.group("bench") not in benches or match.group("corner") != corner
-                or (match.group("mismatch") and match.group("bench") != "offset")):
+                or (match.group("mismatch") and match.group("bench") != "offset")
+                or not same_point(point(match.group("at"), line), at or {})):
             continue
         for entry in match.group("figures").split(","):
             name, equals, value = entry.strip().partition("=")
             if not equals or not FIGURE_NAME.fullmatch(name):
                 raise CompareError(f"can't read '{entry.strip()}' in: {line.strip()}")
-            key = f"{prefix or match.group('bench')}.{name}"
+            key = f"{prefixes.get(match.group('bench'), match.group('bench'))}.{name}"
             spread = SPREAD.match(value)
             try:
                 if spread:
@@ -143,10 +169,28 @@ def parse(text, corner="tt", benches=BENCHES, prefix=None, samples=None):
                     figures[key] = float(value)
             except ValueError:
                 raise CompareError(f"figure {match.group('bench')}.{name}: '{value}' is not a number") from None
-    missing = [bench for bench in benches if not any(key.startswith(f"{prefix or bench}.") for key in figures)]
+    missing = [bench for bench in benches
+               if not any(key.startswith(f"{prefixes.get(bench, bench)}.") for key in figures)]
     if missing:
-        raise CompareError(f"no figures from {', '.join(missing)} at {corner}")
+        where = " ".join([corner] + [f"{name}={value:g}" for name, value in (at or {}).items()])
+        raise CompareError(f"no figures from {', '.join(missing)} at {where}")
     return figures
+
+
+def point(text, line):
+    """The point a line names, such as ' temp=60.0 vdd=3.6', as {name: value}."""
+    values = {}
+    for entry in text.split():
+        name, _, value = entry.partition("=")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise CompareError(f"can't read the point '{entry}' in: {line.strip()}") from None
+    return values
+
+
+def same_point(found, wanted):
+    return found.keys() == wanted.keys() and all(math.isclose(found[name], wanted[name]) for name in found)
 
 
 def lookup(sizes, path):
@@ -166,7 +210,7 @@ def pairs(sizes, simulated):
     for figure, (path, rule) in COMPARED.items():
         if figure not in simulated:
             raise CompareError(f"the runs give no {figure}")
-        rows.append(Pair(figure, lookup(sizes, path), simulated[figure], rule))
+        rows.append(Pair(figure, lookup(sizes, path) * SCALES.get(figure, 1.0), simulated[figure], rule))
     return rows
 
 
@@ -265,8 +309,11 @@ def compare(sizes_path, config, out_dir):
 
     simulated = parse(sim(config, chip, out_dir / "tt", BENCHES, "tt", SAMPLES))
     simulated.update(offset_means(out_dir / "tt"))
-    worst = sim(config, chip, out_dir / "worst", ("supply",), WORST_CORNER, at=WORST_AT)
-    simulated.update(parse(worst, WORST_CORNER, ("supply",), prefix="supply_worst"))
+    worst = sim(config, chip, out_dir / "worst", ("supply", "noise"), WORST_CORNER, at=WORST_AT)
+    simulated.update(parse(worst, WORST_CORNER, ("supply", "noise"),
+                           {"supply": "supply_worst", "noise": "range_noise"}, WORST_AT))
+    margin = sim(config, chip, out_dir / "range", ("op",), MARGIN_CORNER, at=MARGIN_AT)
+    simulated.update(parse(margin, MARGIN_CORNER, ("op",), {"op": "range_op"}, MARGIN_AT))
     simulated.update(drawn_areas(sizes_path.parent))
     return pairs(sizes, simulated)
 

@@ -4,7 +4,8 @@ A run holds one instance of each device at every length of the grid, sweeps VGS 
 with a nested dc analysis and steps VSB in the control block. The PSP103 operating-point
 variables go to binary raw files, which are read back with numpy, checked in full, turned
 into terminal capacitances and noise densities at NOISE_HZ, and stored as <corner>.npz with
-float32 arrays indexed [L, VSB, VDS, VGS].
+float32 arrays indexed [L, VSB, VDS, VGS]. Tables at another temperature than 27 C are stored as
+<corner>-<temp>C.npz.
 """
 
 import os
@@ -22,6 +23,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 NOISE_HZ = 10000.0
 WIDTH_UM = 10.0
 TEMP_C = 27.0
+TEMPERATURES_C = (0.0, 27.0, 60.0)
 DECK = "sweep.cir"
 LOG = "ngspice.log"
 CONSTANTS_RAW = "constants.raw"
@@ -128,7 +130,12 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def deck(corner, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES):
+def table_name(corner, temp_c=TEMP_C):
+    """File stem of a corner's table: tt at 27 C, tt-60C at 60 C."""
+    return corner if temp_c == TEMP_C else f"{corner}-{temp_c + 0.0:g}C"
+
+
+def deck(corner, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES, temp_c=TEMP_C):
     constant_saves = []
     swept_saves = []
     for device in devices:
@@ -139,7 +146,7 @@ def deck(corner, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES):
     environment = jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.filters["number"] = _number
     return environment.from_string(TEMPLATE).render(
-        corner=corner, temp=_number(TEMP_C), width=_number(WIDTH_UM), devices=devices,
+        corner=corner, temp=_number(temp_c), width=_number(WIDTH_UM), devices=devices,
         constant_saves=constant_saves, swept_saves=swept_saves, constants_raw=CONSTANTS_RAW,
         vsbs=[_number(-value) if value else "0" for value in vsb],
         vgs={"start": _number(vgs.start), "stop": _number(vgs.stop), "step": _number(vgs.step)},
@@ -247,16 +254,19 @@ def run_ngspice(run_dir, corner, text):
     check_log(log, corner)
 
 
-def simulate(corner, run_dir, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES):
+def simulate(corner, run_dir, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES, temp_c=TEMP_C):
     if corner not in CORNERS:
         raise GmidError(corner, f"not a MOS corner of the kit (one of {', '.join(CORNERS)})")
+    if temp_c not in TEMPERATURES_C:
+        raise GmidError(corner, f"{temp_c!r} C is not a table temperature (one of "
+                                f"{', '.join(f'{value:g}' for value in TEMPERATURES_C)})")
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    run_ngspice(run_dir, corner, deck(corner, vgs, vds, vsb, devices))
+    run_ngspice(run_dir, corner, deck(corner, vgs, vds, vsb, devices, temp_c))
 
 
-def read_table(corner, run_dir, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES):
+def read_table(corner, run_dir, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES, temp_c=TEMP_C):
     """The npz content of one corner from the raw files of its run folder."""
     run_dir = Path(run_dir)
     check_log(run_dir / LOG, corner)
@@ -300,22 +310,23 @@ def read_table(corner, run_dir, vgs=VGS, vds=VDS, vsb=VSB, devices=DEVICES):
         table[f"{device.key}.VDS"] = vds.values()
         table[f"{device.key}.VGS"] = vgs.values()
         table[f"{device.key}.W"] = np.float64(WIDTH_UM)
-        table[f"{device.key}.TEMP"] = np.float64(TEMP_C)
+        table[f"{device.key}.TEMP"] = np.float64(temp_c)
         table[f"{device.key}.MODEL"] = np.array(device.model)
     return table
 
 
-def build(corner, out_dir):
-    """Simulate one corner and write out_dir/<corner>.npz, or nothing if any step fails."""
+def build(corner, out_dir, temp_c=TEMP_C):
+    """Simulate one corner and write its table into out_dir, or nothing if any step fails."""
     out_dir = Path(out_dir)
-    path = out_dir / f"{corner}.npz"
+    name = table_name(corner, temp_c)
+    path = out_dir / f"{name}.npz"
     path.unlink(missing_ok=True)
-    run_dir = out_dir / f"run-{corner}"
-    simulate(corner, run_dir)
-    table = read_table(corner, run_dir)
+    run_dir = out_dir / f"run-{name}"
+    simulate(corner, run_dir, temp_c=temp_c)
+    table = read_table(corner, run_dir, temp_c=temp_c)
 
     # written under a temporary name so that a failed write leaves no table behind
-    part = out_dir / f"{corner}.npz.part"
+    part = out_dir / f"{name}.npz.part"
     try:
         with part.open("wb") as stream:
             np.savez(stream, **table)

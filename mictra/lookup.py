@@ -119,17 +119,35 @@ class Device:
 
     def lookup(self, quantity, *, length_um, vgs, vds, vsb, width_um=None):
         """One quantity at a bias point, scaled to width_um where it scales with W."""
-        self._check_quantity(quantity)
+        return self.lookup_many((quantity,), length_um=length_um, vgs=vgs, vds=vds, vsb=vsb,
+                                width_um=width_um)[quantity]
+
+    def lookup_many(self, quantities, *, length_um, vgs, vds, vsb, width_um=None):
+        """Several quantities at one bias point, with the stencils found once."""
+        for quantity in quantities:
+            self._check_quantity(quantity)
         point = {"L": length_um, "VSB": vsb, "VDS": vds, "VGS": vgs}
         stencils = [self._stencil(axis, point[axis]) for axis in AXES]
-        value = float(self._block(quantity, stencils))
-        if quantity in LOGARITHMIC:
-            if not math.isfinite(value):
-                raise OutOfRangeError(
-                    f"{self.name}: {quantity} is not positive around L = {length_um:g} um, "
-                    f"VSB = {vsb:g} V, VDS = {vds:g} V, VGS = {vgs:g} V")
-            value = math.exp(value)
-        return value * self._scale(quantity, width_um)
+        index = np.ix_(*[nodes for nodes, _ in stencils])
+        weights = stencils[0][1]
+        for _, more in stencils[1:]:
+            weights = np.multiply.outer(weights, more)
+
+        values = {}
+        for quantity in quantities:
+            block = self._arrays[quantity][index].astype(np.float64)
+            if quantity in LOGARITHMIC:
+                positive = block > 0
+                block = np.where(positive, np.log(np.where(positive, block, 1.0)), np.nan)
+            value = float(np.sum(weights * block))
+            if quantity in LOGARITHMIC:
+                if not math.isfinite(value):
+                    raise OutOfRangeError(
+                        f"{self.name}: {quantity} is not positive around L = {length_um:g} um, "
+                        f"VSB = {vsb:g} V, VDS = {vds:g} V, VGS = {vgs:g} V")
+                value = math.exp(value)
+            values[quantity] = value * self._scale(quantity, width_um)
+        return values
 
     def _log_gmid(self, length_um, vds, vsb):
         point = {"L": length_um, "VSB": vsb, "VDS": vds}

@@ -9,9 +9,10 @@ from mictra import gmid, lookup, read_toml
 QUANTITIES = {"ID": "id_pct", "GM": "gm_pct", "CGG": "cgg_pct"}
 POINT_FIELDS = {"device": str, "region": str, "length_um": float, "vgs": float, "vds": float, "vsb": float}
 
-# gm/ID bands of the region labels at tt, edges included (1/V)
+# gm/ID bands of the region labels at tt and 27 C, edges included (1/V)
 BANDS = {"weak": (24.0, math.inf), "moderate": (10.0, 16.0), "strong": (0.0, 4.0)}
 BANDS_CORNER = "tt"
+BANDS_TEMP_C = gmid.TEMP_C
 
 
 class CheckError(ValueError):
@@ -126,26 +127,31 @@ def check_regions(corner, points):
         raise CheckError(f"region labels at {corner.name}: " + "; ".join(outside))
 
 
-def direct(point, corner, run_dir):
+def direct(point, corner, temp_c, run_dir):
     """One operating point of one instance, with the table's own deck and op variables."""
     template = next(device for device in gmid.DEVICES if device.key == point.device)
     device = gmid.Device(template.key, template.model, template.prefix, template.terminals, (point.length_um,))
     vgs = gmid.Sweep(point.vgs, 0.01, 1)
     vds = gmid.Sweep(point.vds, 0.1, 1)
-    gmid.simulate(corner, run_dir, vgs=vgs, vds=vds, vsb=(point.vsb,), devices=(device,))
-    table = gmid.read_table(corner, run_dir, vgs=vgs, vds=vds, vsb=(point.vsb,), devices=(device,))
+    gmid.simulate(corner, run_dir, vgs=vgs, vds=vds, vsb=(point.vsb,), devices=(device,), temp_c=temp_c)
+    table = gmid.read_table(corner, run_dir, vgs=vgs, vds=vds, vsb=(point.vsb,), devices=(device,), temp_c=temp_c)
     return {quantity: float(table[f"{device.key}.{quantity}"][0, 0, 0, 0]) for quantity in QUANTITIES}
 
 
 def run(table_path, case_path, run_root):
     limits, points = load_cases(case_path)
     corner = lookup.load(table_path)
-    if corner.name == BANDS_CORNER:
+
+    # The labels are held only at tt and 27 C, because the points are fixed voltages and the
+    # threshold and kT/q move gm/ID across the band edges at 0 and 60 C as they do at ss and ff.
+    temperatures = {device.temp_c for device in corner.devices.values()}
+    if corner.name == BANDS_CORNER and temperatures == {BANDS_TEMP_C}:
         check_regions(corner, points)
+
     rows = []
     for index, point in enumerate(points):
-        measured = direct(point, corner.name, Path(run_root) / f"point{index + 1}")
         device = corner[point.device]
+        measured = direct(point, corner.name, device.temp_c, Path(run_root) / f"point{index + 1}")
         for quantity, limit in limits.items():
             table = device.lookup(quantity, length_um=point.length_um, vgs=point.vgs, vds=point.vds, vsb=point.vsb)
             rows.append(Row(point, quantity, table, measured[quantity], limit))

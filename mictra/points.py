@@ -6,6 +6,7 @@ the block's nets (the sizing's own wiring allowances). The runs and their points
 benches/tia/points.toml, and `make points` runs them all.
 """
 
+import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -24,6 +25,10 @@ RES = ("typ", "bcs", "wcs")
 CAP = ("typ", "bcs", "wcs")
 COPIES = ("pt", "au")
 PRINTED = re.compile(r"^(?P<name>[a-z][a-z0-9_]*) = (?P<value>\S+)\s*$")
+
+# ngspice puts the plot's name in front of a vector printed from another plot (tran1.started),
+# so one such prefix comes off each line before the figures are read, as signoff's reader does.
+PLOT = re.compile(r"^[a-z]+\d+\.(?=[a-z])")
 RUN_FIELDS = {"name": str, "bench": str, "chips": list, "mos": str, "res": str, "cap": str, "temp": float,
               "vdd": float, "wiring": bool, "figures": list}
 
@@ -131,7 +136,7 @@ def deck(run, netlist):
 
 
 def read_figures(log_text, wanted, where):
-    """The wanted figures from a log's 'name = value' lines; a missing or garbled one fails."""
+    """The wanted figures from a log's 'name = value' lines; a missing, garbled or infinite one fails."""
     # The loop bench's operating point warns of a singular matrix at comp and recovers by gmin
     # stepping, in the sign-off's own runs too, so warnings pass and errors fail.
     lines = ["" if line.lstrip().startswith("Warning:") else line for line in log_text.splitlines()]
@@ -140,12 +145,15 @@ def read_figures(log_text, wanted, where):
         raise PointsError(f"{where}: line {found[0]} of the log: {found[1]}")
     figures = {}
     for line in log_text.splitlines():
-        match = PRINTED.match(line.strip())
+        match = PRINTED.match(PLOT.sub("", line.strip()))
         if match and match.group("name") in wanted:
             try:
-                figures[match.group("name")] = float(match.group("value"))
+                value = float(match.group("value"))
             except ValueError:
                 raise PointsError(f"{where}: {match.group('name')} = '{match.group('value')}' is not a number") from None
+            if not math.isfinite(value):
+                raise PointsError(f"{where}: {match.group('name')} = {value} is not a finite number")
+            figures[match.group("name")] = value
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise PointsError(f"{where}: no {', '.join(missing)} in the log")

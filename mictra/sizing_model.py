@@ -129,7 +129,7 @@ def operating_point(values, density):
 def lookup_at_vgs(table, length_um, vgs, bias, quantities=LOOKED_UP):
     """Table quantities at one VGS, scaled per ampere or per um."""
     vds, vsb = bias.vds(vgs), bias.vsb(vgs)
-    raw = {name: table.lookup(name, length_um=length_um, vgs=vgs, vds=vds, vsb=vsb) for name in quantities}
+    raw = table.lookup_many(quantities, length_um=length_um, vgs=vgs, vds=vds, vsb=vsb)
     current = raw["ID"]
     values = {"VGS": vgs}
     for name, value in raw.items():
@@ -253,6 +253,7 @@ class Amplifier:
     rz_capacitance: float
     load_capacitance: float
     wiring_capacitance: float
+    temp_c: float = T_NOMINAL_C
 
 
 def _add(matrix, i, j, admittance):
@@ -428,7 +429,8 @@ class Network:
         self._spots = {}
 
     def spot(self, frequency, currents):
-        """Node voltages of the closed loop at one frequency."""
+        """Node voltages of the closed loop at one frequency, for a vector of node currents or for
+        each column of a matrix of them."""
         if frequency not in self._spots:
             self._spots[frequency] = admittance(self.amp, frequency, self.electrode)[0]
         return np.linalg.solve(self._spots[frequency], np.asarray(currents, dtype=complex))
@@ -498,16 +500,19 @@ def noise_sources(amp):
         "mirror": ([unit(FIRST_A), unit(FIRST_B)], [amp.mirror.noise] * 2),
         "tail": ([unit(TAIL)], [amp.tail.noise]),
         "second": ([unit(OUT), unit(OUT)], [amp.second.noise, amp.load.noise]),
-        "rf": ([excitation(vin=1, out=-1)], [thermal_current_density(amp.rf)]),
+        "rf": ([excitation(vin=1, out=-1)], [thermal_current_density(amp.rf, amp.temp_c)]),
     }
 
 
 def input_noise(network):
     """Input current noise at 10 kHz and each source's share, A/rtHz."""
     zt = abs(network.zt(NOISE_HZ))
+    sources = noise_sources(network.amp)
+    columns = np.array([row for rows, _ in sources.values() for row in rows]).T
+    outputs = iter(np.abs(network.spot(NOISE_HZ, columns)[OUT]) ** 2)
     shares = {}
-    for name, (rows, densities) in noise_sources(network.amp).items():
-        power = sum(abs(network.spot(NOISE_HZ, row)[OUT]) ** 2 * density for row, density in zip(rows, densities))
+    for name, (rows, densities) in sources.items():
+        power = sum(next(outputs) * density for density in densities)
         shares[name] = math.sqrt(power) / zt
     return math.sqrt(sum(value ** 2 for value in shares.values())), shares
 

@@ -1,10 +1,12 @@
 """Sizing of the TIA: the spec's rows, their floors, the figures over the corners, and the optimiser.
 
-`mictra size` reads a chip's spec file and the tt, ss and ff gm/ID tables, fixes the bias branch
-and the resistor array, and lets scipy choose the op-amp's currents, inversion levels, lengths,
-Cc, Cf and Rz so that the supply current at the worst allowed case is least while every row holds
-with a margin at the three binding corners. The sizes are then rounded to the drawing grid, every
-figure is predicted again from direct table lookups, and the result is written to tia.json.
+`mictra size` reads a chip's spec file and the tt, ss and ff gm/ID tables at 0, 27 and 60 C, fixes
+the bias branch and the resistor array, and lets scipy choose the op-amp's currents, inversion
+levels, lengths, Cc, Cf and Rz so that the supply current at the worst allowed case is least while
+every row holds with a margin at the three binding corners, and the noise, bandwidth, supply and
+saturation margins also hold at the ends of the operating range. The sizes are then rounded to the
+drawing grid, every figure is predicted again from direct table lookups, and the result is written
+to tia.json.
 """
 
 import json
@@ -16,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution, minimize
 
-from mictra import electrode, lookup, record, sizing_kit
+from mictra import electrode, gmid, lookup, record, sizing_kit
 from mictra import sizing_model as model
 from mictra.sizing_model import Bias, Device
 
@@ -40,6 +42,13 @@ LOADS = ("pt", "au")
 WORST_RES = "res_bcs"
 WORST_TEMP_C = 60.0
 WORST_VDD = 3.6
+
+# ends of the operating range: every MOS table corner with both resistor corners, both
+# temperatures and both supplies
+RANGE_MOS = ("tt", "ss", "ff")
+RANGE_RES = ("res_bcs", "res_wcs")
+RANGE_TEMPS_C = (0.0, 60.0)
+RANGE_VDDS = (3.0, 3.6)
 
 # bias branch
 BIAS_K = 8
@@ -74,7 +83,7 @@ SOURCE_GRID_V = np.arange(0.1, 2.31, 0.05)
 ROW_KINDS = {
     "zt": ("zt_error_pct", {"max": "zt_error_pct"}, (0.0, 100.0), ("scale", 0.8)),
     "bw": ("bw_mhz", {"min": "bw_mhz"}, (0.0, 1000.0), ("scale", 1.1)),
-    "pm": ("pm_deg", {"min": "pm_deg"}, (0.0, 90.0), ("add", 11.0)),
+    "pm": ("pm_deg", {"min": "pm_deg"}, (0.0, 90.0), ("add", 13.5)),
     "noise": ("in_pa", {"max": "in_pa"}, (0.0, 100.0), ("scale", 0.98)),
     "idd": ("idd_ua", {"max": "idd_ua"}, (0.0, 1000.0), ("scale", 0.95)),
     "offset": ("vos_mv", {"min": "vos_low_mv", "max": "vos_high_mv"}, (-1000.0, 1000.0), ("scale", 0.8)),
@@ -84,11 +93,11 @@ ROW_KINDS = {
 # The cap corners are margins of their own, so their rows only get a cushion for the rounding
 # to the grid and the surrogate's error.
 CAP_BW_MARGIN = 1.12
-CAP_PM_MARGIN_DEG = 8.5
+CAP_PM_MARGIN_DEG = 11.0
 
-# The model's phase margin reads 5 to 6 deg above the loop bench on both chips, so the phase
-# margin targets carry 6 deg more than their cushion. The gold bandwidth at cap_wcs also falls
-# about 2 % more at 60 C and 3.0 V, which the 27 C tables can't see.
+# The model's phase margin reads 6.5 to 8 deg above the loop bench, with the wiring allowances
+# on the schematic or without, since the wider pair that the noise at 60 C asks for, so the
+# phase margin targets carry 8.5 deg more than their cushion.
 DRIVE_MARGIN = 1.15
 
 # The second pole stays above twice the Pt-black loop crossover, as budgeted, so that the
@@ -103,12 +112,19 @@ FLOOR_REASON = "its floor lies past the limit at a corner, by analysis before op
 BLOCKED_REASON = ("no sizing met it with every other row held, the supply row among them; the figure is "
                   "the best found")
 SUPPLY_BLOCKED_REASON = "no sizing met it with every other row held; the figure is the least found"
+STRETCH_REASON = ("a stretch row, which gates nothing: SLSQP from the start met every other row only without "
+                  "it; the figure is the best found")
 
 # optimiser
 SLSQP_ITERATIONS = 60
 SLSQP_STEP = 1e-4
 SLSQP_TOLERANCE = 1e-6
 SLSQP_STALL = 4
+
+# A run that has met no target yet ends once its worst constraint has not come closer for this
+# many iterations, because a run that can't get out of a corner otherwise spends all of its
+# iterations there.
+SLSQP_STUCK = 8
 
 # SLSQP ends within about 1e-3 of its constraints, on either side, so it is asked for a little
 # more than each target and the answer is the best evaluated point that meets the targets.
@@ -177,6 +193,7 @@ class Row:
     kind: str
     load: str
     limits: dict
+    stretch: bool = False
 
     @property
     def bounds(self):
@@ -238,18 +255,19 @@ def _split(name):
     return kind, load or None
 
 
-def locked_figures(path=LIMITS):
-    """Each locked row's bench figure, such as ac.zt_error_pt_pct."""
+def locked_entries(path=LIMITS):
+    """The locked rows' entries by name."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"locked limits {path} can't be read: {error}") from error
-    return {entry.get("name"): entry.get("figure") for entry in data.get("spec", [])}
+    return {entry.get("name"): entry for entry in data.get("spec", [])}
 
 
 def read_rows(checked, limits_path=LIMITS):
     """The spec's rows, already held to the locked limits by the record reader, with their figures."""
-    figures = locked_figures(limits_path)
+    entries = locked_entries(limits_path)
+    figures = {name: entry.get("figure") for name, entry in entries.items()}
     rows = {}
     for name, limits in checked.items():
         kind, load = _split(name)
@@ -263,7 +281,10 @@ def read_rows(checked, limits_path=LIMITS):
         for bound, value in limits.items():
             if not least < value <= greatest:
                 raise SizingError(f"row '{name}': {bound} = {value:g} is outside {least:g} to {greatest:g}")
-        rows[name] = Row(name, kind, load, dict(limits))
+        stretch = entries.get(name, {}).get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise SizingError(f"row '{name}': the locked stretch = {stretch!r} is not true or false")
+        rows[name] = Row(name, kind, load, dict(limits), stretch)
     return rows
 
 
@@ -410,14 +431,6 @@ def start_current(pch, vdd):
     return current * ((vdd - threshold) / (vgs - threshold)) ** 2
 
 
-def temperature_factor(kit, fixed, chip, temp_c):
-    """Bias current at temp_c against 27 C, as VT ln K / Rbias with the kit's rppd temperature terms."""
-    def rbias(temp):
-        return kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, WORST_RES, temp)
-
-    return (thermal_voltage(temp_c) / thermal_voltage()) * rbias(sizing_kit.T_NOMINAL_C) / rbias(temp_c)
-
-
 def design_fixed(chip, kit, tables):
     """Resistor array, bias branch and start-up sense device for the chip."""
     segment = kit.rppd.length(chip.rf_ohm / chip.rf_segments, chip.segment_width_um)
@@ -491,33 +504,61 @@ class Context:
     rf: float
     rf_capacitance: float
     pull: float
+    temp: float = sizing_kit.T_NOMINAL_C
 
 
-def role_bias(role, chip, mirror_vgs=MIRROR_VGS_GUESS):
+def role_bias(role, chip, vdd, mirror_vgs=MIRROR_VGS_GUESS):
     if role == "pair":
-        return Bias(vds=lambda vgs: chip.vref + vgs - mirror_vgs, vsb=lambda vgs: chip.vdd - chip.vref - vgs)
+        # At 3.0 V the surrogate's window reaches a VSG that would lift the tail above vdd, so the
+        # source-bulk voltage stops at 0 there; the tail's headroom rules such points out.
+        return Bias(vds=lambda vgs: chip.vref + vgs - mirror_vgs, vsb=lambda vgs: max(vdd - chip.vref - vgs, 0.0))
     if role == "mirror":
         return DIODE
     return Bias(vds=lambda vgs: chip.vref, vsb=lambda vgs: 0.0)
 
 
-def make_context(name, mos, res, tables, chip, kit, fixed, vdd):
-    corner = tables[mos]
-    rbias = fixed.bias_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, res)
+def range_held(res, temp_c, vdd):
+    """The figures that the sizing holds at a point of the operating range. The supply, the noise
+    and the saturation margins are held at every point. The bandwidth at cap_wcs is held where it
+    is least (res_wcs, 60 C, 3.0 V) and the phase margin at cap_bcs likewise (res_bcs, 60 C, 3.0 V),
+    because their sweeps cost more than all the rest, and the crossings run holds every vertex."""
+    held = {"idd", "noise", "headroom"}
+    if temp_c == max(RANGE_TEMPS_C) and vdd == min(RANGE_VDDS):
+        held.add("bw" if res == "res_wcs" else "pm")
+    return frozenset(held)
+
+
+def range_name(mos, res, temp_c, vdd):
+    """Name of a point of the operating range, such as ff_rbcs_60C_3.6V."""
+    return f"{mos}_r{res.removeprefix('res_')}_{temp_c:g}C_{vdd:g}V"
+
+
+def make_context(name, mos, res, tables, chip, kit, fixed, vdd, temp_c=sizing_kit.T_NOMINAL_C, surrogates=None):
+    """A corner's fixed parts. Surrogates depend only on the table and the supply, so contexts
+    that share both can share them through the `surrogates` cache."""
+    corner = tables[gmid.table_name(mos, temp_c)]
+    rppd = kit.rppd
+    rbias = fixed.bias_segments * rppd.resistance(chip.segment_width_um, fixed.segment_length_um, res, temp_c)
     bias = solve_bias(corner, fixed, rbias, vdd)
-    surrogates = {role: model.Surrogate(corner[TABLE_DEVICE[role]], LENGTHS[role], role_bias(role, chip),
-                                        WINDOWS[role]) for role in LENGTHS}
-    return Context(name, mos, res, corner, vdd, bias, Sources(corner["pch"], bias.vsg_pmos), surrogates,
-                   chip.rf_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, res),
-                   chip.rf_segments * kit.rppd.capacitance(chip.segment_width_um, fixed.segment_length_um),
-                   start_current(corner["pch"], vdd))
+    key = (mos, temp_c, vdd)
+    if surrogates is None or key not in surrogates:
+        built = {role: model.Surrogate(corner[TABLE_DEVICE[role]], LENGTHS[role], role_bias(role, chip, vdd),
+                                       WINDOWS[role]) for role in LENGTHS}
+        if surrogates is None:
+            surrogates = {}
+        surrogates[key] = built
+    return Context(name, mos, res, corner, vdd, bias, Sources(corner["pch"], bias.vsg_pmos), surrogates[key],
+                   chip.rf_segments * rppd.resistance(chip.segment_width_um, fixed.segment_length_um, res, temp_c),
+                   chip.rf_segments * rppd.capacitance(chip.segment_width_um, fixed.segment_length_um),
+                   start_current(corner["pch"], vdd), temp_c)
 
 
 def device_point(context, chip, role, length_um, density, exact, mirror_vgs=MIRROR_VGS_GUESS):
     if not exact:
         return context.surrogates[role].point(length_um, density)
     table = context.tables[TABLE_DEVICE[role]]
-    return model.direct_point(table, length_um, density, role_bias(role, chip, mirror_vgs), WINDOWS[role])
+    return model.direct_point(table, length_um, density, role_bias(role, chip, context.vdd, mirror_vgs),
+                              WINDOWS[role])
 
 
 # design
@@ -560,7 +601,7 @@ def operate(design, context, chip, fixed, exact):
     per_um = context.bias.k / fixed.pmos_width_um
     vsg = MIRROR_VGS_GUESS
     for _ in range(2):
-        tail_point, tail_ratio = context.sources.point(chip.vdd - chip.vref - vsg, exact)
+        tail_point, tail_ratio = context.sources.point(context.vdd - chip.vref - vsg, exact)
         tail_current = per_um * design.tail_width_um * tail_ratio
         pair_point = device_point(context, chip, "pair", design.pair_length_um,
                                   tail_current / 2 / design.pair_width_um, exact)
@@ -570,7 +611,7 @@ def operate(design, context, chip, fixed, exact):
     if exact:
         pair_point = device_point(context, chip, "pair", design.pair_length_um,
                                   tail_current / 2 / design.pair_width_um, exact, mirror_point.vgs)
-    load_point, load_ratio = context.sources.point(chip.vdd - chip.vref, exact)
+    load_point, load_ratio = context.sources.point(context.vdd - chip.vref, exact)
     load_current = per_um * design.load_width_um * load_ratio
     second_point = device_point(context, chip, "second", design.second_length_um,
                                 load_current / design.second_width_um, exact)
@@ -599,9 +640,9 @@ def amplifier(operation, design, context, chip, kit, cap="cap_typ"):
         load=operation.load, tail=operation.tail, rf=context.rf, rf_capacitance=context.rf_capacitance,
         cf=kit.cmim.capacitance(design.cf_side_um, design.cf_side_um, cap),
         cc=kit.cmim.capacitance(design.cc_side_um, design.cc_side_um, cap),
-        rz=kit.rppd.resistance(RZ_WIDTH_UM, design.rz_length_um, context.res),
+        rz=kit.rppd.resistance(RZ_WIDTH_UM, design.rz_length_um, context.res, context.temp),
         rz_capacitance=kit.rppd.capacitance(RZ_WIDTH_UM, design.rz_length_um),
-        load_capacitance=chip.load_pf * 1e-12, wiring_capacitance=WIRING_F)
+        load_capacitance=chip.load_pf * 1e-12, wiring_capacitance=WIRING_F, temp_c=context.temp)
 
 
 def area_parts(design, chip, fixed):
@@ -720,18 +761,26 @@ def headroom(operation, chip, vdd, swing):
     }
 
 
-def worst_supply(design, worst_contexts, results, chip, fixed, factor, exact):
-    """Supply current at res_bcs, 60 C and 3.6 V for each MOS corner, start-up included."""
-    currents = {}
-    for name, context in worst_contexts.items():
-        binding = results[name][0]
-        per_um = context.bias.k / fixed.pmos_width_um
-        _, tail_ratio = context.sources.point(context.vdd - chip.vref - binding.pair.point.vgs, exact)
-        _, load_ratio = context.sources.point(context.vdd - chip.vref, exact)
-        scaled = (context.bias.unit + context.bias.k
-                  + per_um * (design.tail_width_um * tail_ratio + design.load_width_um * load_ratio))
-        currents[context.mos] = scaled * factor + context.pull
-    return currents
+def range_figures(design, context, held, chip, fixed, kit, loads, exact):
+    """Supply, saturation margins and noise at a point of the operating range, and the bandwidth
+    at cap_wcs or the phase margin at cap_bcs where that point holds them."""
+    operation = operate(design, context, chip, fixed, exact)
+    amp = amplifier(operation, design, context, chip, kit)
+    figures = {"idd_ua": operation.supply * 1e6}
+    for load, impedance in loads.items():
+        network = model.Network(amp, impedance, refine=exact)
+        entry = {"in_pa": model.input_noise(network)[0] * 1e12}
+        if "bw" in held:
+            high = amplifier(operation, design, context, chip, kit, "cap_wcs")
+            entry["bw_cap_wcs_mhz"] = model.Network(high, impedance, exact).bandwidth() / 1e6
+        if "pm" in held:
+            low = amplifier(operation, design, context, chip, kit, "cap_bcs")
+            entry["pm_cap_bcs_deg"] = model.Network(low, impedance, exact).crossing()[1]
+        if load == "au":
+            swing, _ = model.drive(network)
+        figures[load] = entry
+    figures["headroom"] = headroom(operation, chip, context.vdd, swing)
+    return figures
 
 
 # evaluation against the rows
@@ -739,20 +788,27 @@ def worst_supply(design, worst_contexts, results, chip, fixed, factor, exact):
 @dataclass
 class Evaluation:
     results: dict
-    worst: dict
+    ranges: dict
     area: float
 
     @property
+    def worst(self):
+        """Supply current at res_bcs, 60 C and 3.6 V for each MOS corner."""
+        return {mos: self.ranges[range_name(mos, WORST_RES, WORST_TEMP_C, WORST_VDD)]["idd_ua"] * 1e-6
+                for mos in RANGE_MOS}
+
+    @property
     def worst_supply(self):
-        return worst_of(self.worst, "max")[1]
+        """The greatest supply current over the operating range."""
+        return max(figures["idd_ua"] for figures in self.ranges.values()) * 1e-6
 
 
 def evaluate(design, state, exact=False):
     results = {name: corner_figures(design, context, state.chip, state.fixed, state.kit, state.loads, exact)
                for name, context in state.contexts.items()}
-    worst = worst_supply(design, state.worst_contexts, results, state.chip, state.fixed,
-                         state.temperature_factor, exact)
-    return Evaluation(results, worst, area(design, state.chip, state.fixed, state.kit))
+    ranges = {name: range_figures(design, context, held, state.chip, state.fixed, state.kit, state.loads, exact)
+              for name, (held, context) in state.ranges.items()}
+    return Evaluation(results, ranges, area(design, state.chip, state.fixed, state.kit))
 
 
 def row_values(row, evaluation, bound=None):
@@ -784,9 +840,20 @@ def checks(evaluation, state, margin=True):
             target = row.target(bound) if margin else row.limits[bound]
             for corner, value in row_values(row, evaluation, bound).items():
                 entries.append((row.name, corner, row.slack(value, target, bound)))
-        if row.kind == "idd":
-            target = row.target() if margin else row.limit
-            entries.append((row.name, "worst allowed case", row.slack(evaluation.worst_supply * 1e6, target)))
+        for name, figures in evaluation.ranges.items():
+            held = state.ranges[name][0]
+            if row.kind == "idd":
+                target = row.target() if margin else row.limit
+                entries.append((row.name, name, row.slack(figures["idd_ua"], target)))
+            elif row.kind == "noise":
+                target = row.target() if margin else row.limit
+                entries.append((row.name, name, row.slack(figures[row.load]["in_pa"], target)))
+            elif row.kind == "bw" and "bw" in held:
+                entries.append((f"{row.name} at cap_wcs", name, row.slack(
+                    figures[row.load]["bw_cap_wcs_mhz"], row.limit * (CAP_BW_MARGIN if margin else 1.0))))
+            elif row.kind == "pm" and "pm" in held:
+                entries.append((f"{row.name} at cap_bcs", name, row.slack(
+                    figures[row.load]["pm_cap_bcs_deg"], row.limit + (CAP_PM_MARGIN_DEG if margin else 0.0))))
         if row.kind == "bw":
             for corner in CORNERS:
                 value = evaluation.results[corner][2][row.load]["bw_cap_wcs_mhz"]
@@ -806,6 +873,9 @@ def checks(evaluation, state, margin=True):
         entries.append(("slew", corner, (operation.tail.current * 1e6 - slew_margin * slew) / slew))
         for part, value in circuit["headroom"].items():
             entries.append((f"headroom {part}", corner, value - headroom_v))
+    for name, figures in evaluation.ranges.items():
+        for part, value in figures["headroom"].items():
+            entries.append((f"headroom {part}", name, value - headroom_v))
     return entries
 
 
@@ -939,20 +1009,27 @@ class State:
     loads: dict
     fixed: Fixed
     contexts: dict
-    worst_contexts: dict
-    temperature_factor: float
+    ranges: dict
     floors: dict = None
     out_of_reach: tuple = ()
     reasons: dict = None
 
 
 def load_tables(folder):
+    """The tt, ss and ff tables at 27 C and at both ends of the operating range, by table name."""
     tables = {}
-    for mos in sorted({mos for mos, _ in CORNERS.values()}):
-        try:
-            tables[mos] = lookup.load(Path(folder) / f"{mos}.npz")
-        except lookup.TableError as error:
-            raise SizingError(str(error)) from error
+    for mos in RANGE_MOS:
+        for temp_c in (sizing_kit.T_NOMINAL_C,) + RANGE_TEMPS_C:
+            name = gmid.table_name(mos, temp_c)
+            try:
+                table = lookup.load(Path(folder) / f"{name}.npz")
+            except lookup.TableError as error:
+                raise SizingError(str(error)) from error
+            for device in lookup.DEVICES:
+                if table[device].temp_c != temp_c:
+                    raise SizingError(f"gm/ID table {table.path} holds {device} at {table[device].temp_c:g} C, "
+                                      f"not {temp_c:g} C")
+            tables[name] = table
     return tables
 
 
@@ -963,18 +1040,18 @@ def prepare(spec, tables_folder=TABLES, limits=LIMITS):
     loads = electrodes()
     tables = load_tables(tables_folder)
     fixed = design_fixed(chip, kit, tables)
-    contexts = {name: make_context(name, mos, res, tables, chip, kit, fixed, chip.vdd)
+    surrogates = {}
+    contexts = {name: make_context(name, mos, res, tables, chip, kit, fixed, chip.vdd, surrogates=surrogates)
                 for name, (mos, res) in CORNERS.items()}
-    worst_contexts = {}
-    for name, (mos, _) in CORNERS.items():
-        context = contexts[name]
-        rbias = fixed.bias_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um, WORST_RES)
-        bias = solve_bias(tables[mos], fixed, rbias, WORST_VDD)
-        worst_contexts[name] = replace(context, res=WORST_RES, vdd=WORST_VDD, bias=bias,
-                                       sources=Sources(tables[mos]["pch"], bias.vsg_pmos),
-                                       pull=start_current(tables[mos]["pch"], WORST_VDD))
-    state = State(chip, rows, kit, loads, fixed, contexts, worst_contexts,
-                  temperature_factor(kit, fixed, chip, WORST_TEMP_C))
+    ranges = {}
+    for mos in RANGE_MOS:
+        for res in RANGE_RES:
+            for temp_c in RANGE_TEMPS_C:
+                for vdd in RANGE_VDDS:
+                    name = range_name(mos, res, temp_c, vdd)
+                    ranges[name] = (range_held(res, temp_c, vdd),
+                                    make_context(name, mos, res, tables, chip, kit, fixed, vdd, temp_c, surrogates))
+    state = State(chip, rows, kit, loads, fixed, contexts, ranges)
     state.floors = floors(rows, state)
     state.out_of_reach = tuple(sorted(name for name, row in rows.items()
                                       if any(past_limit(row, value) for value in state.floors[name].values())))
@@ -1057,16 +1134,23 @@ class Problem:
         return self._derivatives(x)[1]
 
     def minimise(self, start):
-        """SLSQP from a start, stopped early once it sits on a feasible point for a few iterations."""
+        """SLSQP from a start, stopped early once it sits on a feasible point for a few iterations,
+        or once its worst constraint has not come closer to its target for more."""
         history = []
-        self.stalled = False
+        self.stalled = self.stuck = False
 
         def stalled(x):
-            history.append((self.objective(x), self.worst(x)[2] >= FEASIBLE))
+            worst = self.worst(x)[2]
+            history.append((self.objective(x), worst >= FEASIBLE, worst))
             recent = history[-SLSQP_STALL:]
-            if (len(recent) == SLSQP_STALL and all(feasible for _, feasible in recent)
-                    and max(value for value, _ in recent) - min(value for value, _ in recent) < SLSQP_TOLERANCE):
+            if (len(recent) == SLSQP_STALL and all(feasible for _, feasible, _ in recent)
+                    and max(value for value, *_ in recent) - min(value for value, *_ in recent) < SLSQP_TOLERANCE):
                 self.stalled = True
+                raise StopIteration
+            if (len(history) > SLSQP_STUCK and not any(feasible for _, feasible, _ in history)
+                    and max(slack for *_, slack in history[-SLSQP_STUCK:])
+                    <= max(slack for *_, slack in history[:-SLSQP_STUCK]) + SLSQP_TOLERANCE):
+                self.stuck = True
                 raise StopIteration
 
         return minimize(self.objective, start, jac=self.gradient, method="SLSQP",
@@ -1075,17 +1159,31 @@ class Problem:
                         options={"maxiter": SLSQP_ITERATIONS, "ftol": SLSQP_TOLERANCE}, callback=stalled)
 
 
-def optimise(state):
-    """SLSQP from the fixed start, then differential evolution from a fixed seed if SLSQP fails.
-
-    The answer is the best evaluated point that meets every target, so an SLSQP run that stops at
-    its iteration count still counts where it passed through feasible points."""
+def from_start(state):
+    """SLSQP from the fixed start: the best evaluated point that meets every target and the run's
+    record, or Blocked with the run's end point. An SLSQP run that stops at its iteration count
+    still counts where it passed through feasible points."""
     problem = Problem(state)
     result = problem.minimise(to_unit(START))
     best = problem.best()
-    if best is not None:
-        return best, {"method": "SLSQP", "iterations": int(result.nit), "evaluations": problem.count,
-                      "ending": ending(result, problem)}
+    if best is None:
+        row, corner, slack = problem.worst(result.x)
+        raise Blocked(row, corner, slack, result.x, problem._at(result.x))
+    return best, {"method": "SLSQP", "iterations": int(result.nit), "evaluations": problem.count,
+                  "ending": ending(result, problem)}
+
+
+def relaxed(state, names, reason):
+    """A copy of the state with more rows out of reach."""
+    added = [name for name in names if name not in state.out_of_reach]
+    return replace(state, out_of_reach=tuple(sorted(set(state.out_of_reach) | set(added))),
+                   reasons=dict(state.reasons, **{name: reason for name in added}))
+
+
+def evolve(state):
+    """Differential evolution from a fixed seed, then SLSQP from the first point it finds that
+    meets every target; Blocked where it finds none."""
+    problem = Problem(state)
 
     # Differential evolution only has to find a feasible point, so it stops at the first one and
     # SLSQP finishes from there.
@@ -1124,40 +1222,71 @@ def candidate_kinds(blocked, state):
     return sorted(misses, key=lambda kind: (kind == "idd", misses[kind]))
 
 
+def relax(state, blocked, search):
+    """SLSQP from a search's end point with each kind of row that misses there out of reach in
+    turn; the first kind that frees a point is set out of reach in the state. None where none does."""
+    for kind in candidate_kinds(blocked, state):
+        names = tuple(name for name, row in state.rows.items() if row.kind == kind)
+        reason = SUPPLY_BLOCKED_REASON if kind == "idd" else BLOCKED_REASON
+        trial = relaxed(state, names, reason)
+        problem = Problem(trial)
+        result = problem.minimise(blocked.point)
+        best = problem.best()
+        if best is not None:
+            state.out_of_reach, state.reasons = trial.out_of_reach, trial.reasons
+            return best, {"method": f"{search} found no point meeting every row; SLSQP from its end point with "
+                                    f"the {kind} rows out of reach",
+                          "iterations": int(result.nit), "evaluations": problem.count,
+                          "ending": ending(result, problem)}
+    return None
+
+
 def optimise_relaxing(state):
     """Optimise, and where no point meets every row, set the rows that block out of reach and look
     for their best figures with every other row held.
 
-    The rows that block are found by trial: for each kind of row that misses its target at the
-    search's best point, its rows (both loads) leave the constraints and SLSQP starts again from
-    that point. The first kind that frees a point is taken. The supply rows are tried last,
-    because the supply is what the sizing spends to meet the other rows. A constraint of the
-    sizing's own (headroom, drive, slew, second pole), or two kinds that block together, still
-    stop the tool."""
+    The stretch rows, which gate nothing, give way first: where SLSQP from the start meets every
+    row without them, they are out of reach and their figures are the best found. Otherwise the
+    rows that block are found by trial: for each kind of row that misses its target at the end
+    point of SLSQP from the start, its rows (both loads) leave the constraints and SLSQP starts
+    again from that point. The first kind that frees a point is taken. The supply rows are tried
+    last, because the supply is what the sizing spends to meet the other rows. Where no kind frees
+    a point, differential evolution looks for one, and the same trials follow from its best
+    point. A constraint of the sizing's own (headroom, drive, slew, second pole), or two kinds
+    that block together, still stop the tool. Rows set out of reach that the drawn sizes meet
+    after all are taken back by `size`."""
     try:
-        return optimise(state)
-    except Blocked as blocked:
-        for kind in candidate_kinds(blocked, state):
-            names = tuple(name for name, row in state.rows.items() if row.kind == kind)
-            reason = SUPPLY_BLOCKED_REASON if kind == "idd" else BLOCKED_REASON
-            trial = replace(state, out_of_reach=tuple(sorted(set(state.out_of_reach) | set(names))),
-                            reasons=dict(state.reasons, **{name: reason for name in names
-                                                           if name not in state.out_of_reach}))
-            problem = Problem(trial)
-            result = problem.minimise(blocked.point)
-            best = problem.best()
-            if best is not None:
-                state.out_of_reach, state.reasons = trial.out_of_reach, trial.reasons
-                return best, {"method": "differential evolution found no point meeting every row; SLSQP "
-                                        f"from its best point with the {kind} rows out of reach",
-                              "generations": DE_GENERATIONS, "iterations": int(result.nit),
-                              "evaluations": problem.count, "ending": ending(result, problem)}
+        return from_start(state)
+    except Blocked as first:
+        blocked = first
+
+    stretch = [name for name, row in state.rows.items() if row.stretch and name not in state.out_of_reach]
+    if stretch:
+        trial = relaxed(state, stretch, STRETCH_REASON)
+        state.out_of_reach, state.reasons = trial.out_of_reach, trial.reasons
+        try:
+            best, run = from_start(state)
+            return best, dict(run, method="SLSQP with the stretch rows out of reach")
+        except Blocked as second:
+            blocked = second
+
+    found = relax(state, blocked, "SLSQP from the start")
+    if found:
+        return found
+    try:
+        return evolve(state)
+    except Blocked as evolved:
+        found = relax(state, evolved, f"differential evolution over {DE_GENERATIONS} generations")
+        if found:
+            return found
         raise
 
 
 def ending(result, problem):
     if problem.stalled:
         return f"held on a feasible point for {SLSQP_STALL} iterations"
+    if problem.stuck:
+        return f"no constraint came closer to its target for {SLSQP_STUCK} iterations"
     if result.success:
         return "converged"
     return str(result.message)
@@ -1290,12 +1419,12 @@ def size(spec, tables_folder=TABLES, limits=LIMITS):
         "predicted": predicted(evaluation, state),
         "supply_worst": rounded({
             "case": f"{WORST_RES}, {WORST_TEMP_C:g} C, {WORST_VDD:g} V",
-            "basis": ("beta multiplier and mirrors solved at res_bcs and 3.6 V on the 27 C tables, then "
-                      "scaled by VT ln K / Rbias to 60 C with rppd's temperature terms; start-up branch at "
-                      "27 C, scaled to 3.6 V by the square law"),
+            "basis": ("beta multiplier, mirrors and start-up branch solved on the 60 C tables at res_bcs and "
+                      "3.6 V, the start-up branch scaled above 3.3 V by the square law"),
             "idd_ua": {mos: value * 1e6 for mos, value in evaluation.worst.items()},
-            "temperature_factor": state.temperature_factor,
         }),
+        "range": rounded({name: dict(figures, held=sorted(state.ranges[name][0]))
+                          for name, figures in evaluation.ranges.items()}),
         "area_um2": significant(evaluation.area),
         "area_parts_um2": rounded(area_parts(design, chip, fixed)),
         "out_of_reach": rounded(out_of_reach),

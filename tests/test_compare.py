@@ -5,12 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from mictra.compare import (COMPARED, DECIBELS, DEGREES, RATIO, SIGNED, CompareError, Pair, check_run,
-                            offset_means, pairs, parse)
+from mictra.compare import (COMPARED, DECIBELS, DEGREES, MARGIN_AT, MILLIVOLTS, RATIO, SCALES, SIGNED, WORST_AT,
+                            CompareError, Pair, check_run, offset_means, pairs, parse)
 
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
 OUTPUT = (FIXTURES / "signoff-sim-tt.txt").read_text()
 WORST = (FIXTURES / "signoff-sim-worst.txt").read_text()
+RANGE = (FIXTURES / "signoff-sim-range.txt").read_text()
 MISSED = (FIXTURES / "signoff-sim-missed.txt").read_text()
 
 
@@ -28,9 +29,32 @@ def test_mismatch_lines_of_other_benches_leave_the_nominal_figures():
     assert parse(OUTPUT)["ac.bw_pt_mhz"] == 5.197
 
 
+def parse_worst(text=WORST):
+    return parse(text, "ss_rbcs", ("supply", "noise"), {"supply": "supply_worst", "noise": "range_noise"}, WORST_AT)
+
+
+def parse_range(text=RANGE):
+    return parse(text, "ff_rbcs", ("op",), {"op": "range_op"}, MARGIN_AT)
+
+
 def test_parse_reads_a_line_with_its_point():
-    figures = parse(WORST, "ss_rbcs", ("supply",), prefix="supply_worst")
-    assert figures == {"supply_worst.idd_pt_ua": 55.264, "supply_worst.idd_au_ua": 55.264}
+    assert parse_worst() == {"supply_worst.idd_pt_ua": 56.337, "supply_worst.idd_au_ua": 56.337,
+                             "range_noise.in_pt_pa": 0.5175, "range_noise.in_au_pa": 0.58027}
+    assert parse_range()["range_op.margin_mirror_b_mv"] == 107.63
+
+
+def test_lines_at_the_points_of_the_range_leave_the_nominal_figures():
+    text = OUTPUT + "noise tt temp=60 vdd=3.6: in_pt_pa=0.49198, in_au_pa=0.55912\n"
+    assert parse(text)["noise.in_pt_pa"] == 0.48436
+
+
+def test_a_run_at_a_point_reads_that_point_alone():
+    text = WORST + "noise ss_rbcs temp=0 vdd=3.6: in_pt_pa=0.46862, in_au_pa=0.52401\n"
+    assert parse_worst(text)["range_noise.in_pt_pa"] == 0.5175
+    with pytest.raises(CompareError, match="no figures from supply, noise at ss_rbcs temp=0 vdd=3.6"):
+        parse(WORST, "ss_rbcs", ("supply", "noise"), at={"temp": 0.0, "vdd": 3.6})
+    with pytest.raises(CompareError, match="no figures from op at ff_rbcs"):
+        parse(RANGE, "ff_rbcs", ("op",))
 
 
 @pytest.mark.parametrize("line, message", [
@@ -47,6 +71,15 @@ def test_missing_bench_fails():
     text = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("loop"))
     with pytest.raises(CompareError, match="no figures from loop"):
         parse(text)
+    with pytest.raises(CompareError, match="no figures from noise"):
+        parse_worst("\n".join(line for line in WORST.splitlines() if not line.startswith("noise")))
+    with pytest.raises(CompareError, match="no figures from op"):
+        parse_range("\n".join(line for line in RANGE.splitlines() if not line.startswith("op")))
+
+
+def test_a_garbled_point_fails():
+    with pytest.raises(CompareError, match="can't read the point 'temp=6e'"):
+        parse_range(RANGE.replace("temp=60.0", "temp=6e"))
 
 
 # the run's exit and lines
@@ -54,6 +87,7 @@ def test_missing_bench_fails():
 def test_a_clean_run_passes():
     check_run(0, OUTPUT, "run")
     check_run(0, WORST, "run")
+    check_run(0, RANGE, "run")
 
 
 def test_a_missed_row_alone_passes_the_run():
@@ -143,6 +177,26 @@ def test_phase_margins_fail_at_the_sizing_margin_either_way(predicted, simulated
     assert Pair("loop.pm_pt_deg", predicted, simulated, DEGREES).passed is passed
 
 
+@pytest.mark.parametrize("predicted, simulated, passed", [
+    (107.63 + 49.99, 107.63, True), (107.63 + 50.01, 107.63, False), (107.63 - 49.99, 107.63, True),
+    (107.63 - 50.01, 107.63, False),
+])
+def test_saturation_margins_fail_at_fifty_millivolts_either_way(predicted, simulated, passed):
+    assert MILLIVOLTS.tolerance == pytest.approx(50)
+    assert Pair("range_op.margin_mirror_b_mv", predicted, simulated, MILLIVOLTS).passed is passed
+
+
+@pytest.mark.parametrize("simulated, passed", [(107.6, True), (53.0, False)])
+def test_the_margin_in_volts_stands_against_the_bench_in_millivolts(simulated, passed):
+    figures = simulated_figures()
+    sizes = sizes_from(figures)
+    sizes["range"]["ff_rbcs_60C_3.6V"]["headroom"]["mirror"] = 0.107
+    figures["range_op.margin_mirror_b_mv"] = simulated
+    row, = (row for row in pairs(sizes, figures) if row.figure == "range_op.margin_mirror_b_mv")
+    assert row.predicted == pytest.approx(107.0)
+    assert row.passed is passed
+
+
 def test_the_review_probe_now_fails():
     assert not Pair("psrr.psrr_au_db", 30.0, 57.4, DECIBELS).passed
 
@@ -154,13 +208,14 @@ def sizes_from(simulated):
         node = sizes
         for key in path[:-1]:
             node = node.setdefault(key, {})
-        node[path[-1]] = simulated[figure]
+        node[path[-1]] = simulated[figure] / SCALES.get(figure, 1.0)
     return sizes
 
 
 def simulated_figures():
     figures = parse(OUTPUT)
-    figures.update(parse(WORST, "ss_rbcs", ("supply",), prefix="supply_worst"))
+    figures.update(parse_worst())
+    figures.update(parse_range())
     figures.update({"offset.vos_pt_mv_mean": -0.8345, "offset.vos_au_mv_mean": -0.8801,
                     "drawn.tia_pair_um2": 1576.8, "drawn.tia_rnet_um2": 1790.1})
     return figures
@@ -169,14 +224,14 @@ def simulated_figures():
 def test_every_figure_passes_against_itself():
     simulated = simulated_figures()
     rows = pairs(sizes_from(simulated), simulated)
-    assert len(rows) == len(COMPARED) == 22
+    assert len(rows) == len(COMPARED) == 25
     assert all(row.passed for row in rows)
 
 
 def planted(rule, value):
     if rule is DECIBELS:
         return value - 20 * math.log10(2) - 0.01
-    if rule is DEGREES:
+    if rule.kind == "difference":
         return value + rule.tolerance + 0.01
     if rule is SIGNED:
         return -value
@@ -191,7 +246,7 @@ def test_a_planted_error_in_each_figure_fails(figure):
     node = sizes
     for key in path[:-1]:
         node = node[key]
-    node[path[-1]] = planted(rule, simulated[figure])
+    node[path[-1]] = planted(rule, simulated[figure]) / SCALES.get(figure, 1.0)
     failed = [row.figure for row in pairs(sizes, simulated) if not row.passed]
 
     # figures that share one prediction fail together
@@ -199,10 +254,11 @@ def test_a_planted_error_in_each_figure_fails(figure):
     assert all(COMPARED[name][0] == path for name in failed)
 
 
-def test_a_figure_the_runs_do_not_give_fails():
+@pytest.mark.parametrize("figure", sorted(COMPARED))
+def test_a_figure_the_runs_do_not_give_fails(figure):
     simulated = simulated_figures()
-    del simulated["loop.pm_au_deg"]
-    with pytest.raises(CompareError, match="give no loop.pm_au_deg"):
+    del simulated[figure]
+    with pytest.raises(CompareError, match=f"give no {figure}"):
         pairs(sizes_from(simulated_figures()), simulated)
 
 

@@ -23,6 +23,22 @@ NGSPICE_ERRORS = [
 ]
 
 
+@pytest.mark.parametrize("temp_c, name", [(27.0, "tt"), (27, "tt"), (60.0, "tt-60C"), (0.0, "tt-0C")])
+def test_table_name(temp_c, name):
+    assert gmid.table_name("tt", temp_c) == name
+
+
+def test_table_name_defaults_to_27_c():
+    assert gmid.table_name("ss") == "ss"
+
+
+@pytest.mark.parametrize("temp_c, line", [(None, ".temp 27"), (60.0, ".temp 60"), (0.0, ".temp 0")])
+def test_deck_carries_its_temperature(temp_c, line):
+    options = {} if temp_c is None else {"temp_c": temp_c}
+    lines = gmid.deck("tt", VGS, VDS, VSB, **options).splitlines()
+    assert [text for text in lines if text.startswith(".temp")] == [line]
+
+
 @pytest.fixture(scope="module")
 def small_run(tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("gmid") / "run-tt"
@@ -149,6 +165,16 @@ def test_unknown_corner_fails(tmp_path):
         gmid.simulate("xx", tmp_path / "run-xx", VGS, VDS, VSB)
 
 
+@pytest.mark.parametrize("temp_c", [25.0, -40.0, 125.0])
+def test_temperature_off_the_list_fails_before_any_run(tmp_path, monkeypatch, temp_c):
+    runs = []
+    monkeypatch.setattr(gmid, "run_ngspice", lambda *arguments: runs.append(arguments))
+    with pytest.raises(GmidError, match=rf"corner tt: {temp_c!r} C is not a table temperature \(one of 0, 27, 60\)"):
+        gmid.simulate("tt", tmp_path / "run-tt", VGS, VDS, VSB, temp_c=temp_c)
+    assert runs == []
+    assert not (tmp_path / "run-tt").exists()
+
+
 def test_missing_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(GmidError, match=r"corner tt: PDK_ROOT is not set"):
@@ -167,7 +193,7 @@ def test_failed_build_leaves_no_table(small_run, tmp_path, monkeypatch):
     (out / "tt.npz").write_bytes(b"an older table")
 
     # The small run stands in for the full sweep, so its point count fails the read.
-    monkeypatch.setattr(gmid, "simulate", lambda corner, run_dir: shutil.copytree(small_run, run_dir))
+    monkeypatch.setattr(gmid, "simulate", lambda corner, run_dir, temp_c: shutil.copytree(small_run, run_dir))
     with pytest.raises(GmidError, match=r"corner tt: output .* holds 6 points"):
         gmid.build("tt", out)
     assert sorted(path.name for path in out.iterdir()) == ["run-tt"]
@@ -176,8 +202,9 @@ def test_failed_build_leaves_no_table(small_run, tmp_path, monkeypatch):
 def test_failed_write_leaves_no_table(small_run, tmp_path, monkeypatch):
     out = tmp_path / "gmid"
     read = gmid.read_table
-    monkeypatch.setattr(gmid, "simulate", lambda corner, run_dir: shutil.copytree(small_run, run_dir))
-    monkeypatch.setattr(gmid, "read_table", lambda corner, run_dir: read(corner, run_dir, VGS, VDS, VSB))
+    monkeypatch.setattr(gmid, "simulate", lambda corner, run_dir, temp_c: shutil.copytree(small_run, run_dir))
+    monkeypatch.setattr(gmid, "read_table",
+                        lambda corner, run_dir, temp_c: read(corner, run_dir, VGS, VDS, VSB, temp_c=temp_c))
 
     def broken_savez(stream, **arrays):
         stream.write(b"PK\x03\x04 half a table")
@@ -192,8 +219,9 @@ def test_failed_write_leaves_no_table(small_run, tmp_path, monkeypatch):
 def test_build_writes_only_the_table(small_run, tmp_path, monkeypatch):
     out = tmp_path / "gmid"
     read = gmid.read_table
-    monkeypatch.setattr(gmid, "simulate", lambda corner, run_dir: shutil.copytree(small_run, run_dir))
-    monkeypatch.setattr(gmid, "read_table", lambda corner, run_dir: read(corner, run_dir, VGS, VDS, VSB))
+    monkeypatch.setattr(gmid, "simulate", lambda corner, run_dir, temp_c: shutil.copytree(small_run, run_dir))
+    monkeypatch.setattr(gmid, "read_table",
+                        lambda corner, run_dir, temp_c: read(corner, run_dir, VGS, VDS, VSB, temp_c=temp_c))
     path = gmid.build("tt", out)
     assert path == out / "tt.npz"
     assert sorted(item.name for item in out.iterdir()) == ["run-tt", "tt.npz"]
@@ -201,3 +229,24 @@ def test_build_writes_only_the_table(small_run, tmp_path, monkeypatch):
     with np.load(path, allow_pickle=False) as table:
         assert str(table["CORNER"]) == "tt"
         assert table["nch.ID"].shape == (len(gmid.DEVICES[0].lengths_um), 2, 2, 3)
+
+
+def test_build_at_60_c_names_and_stamps_its_table(small_run, tmp_path, monkeypatch):
+    out = tmp_path / "gmid"
+    read = gmid.read_table
+    temperatures = []
+
+    def simulate(corner, run_dir, temp_c):
+        temperatures.append(temp_c)
+        shutil.copytree(small_run, run_dir)
+
+    monkeypatch.setattr(gmid, "simulate", simulate)
+    monkeypatch.setattr(gmid, "read_table",
+                        lambda corner, run_dir, temp_c: read(corner, run_dir, VGS, VDS, VSB, temp_c=temp_c))
+    path = gmid.build("tt", out, 60.0)
+    assert temperatures == [60.0]
+    assert path == out / "tt-60C.npz"
+    assert sorted(item.name for item in out.iterdir()) == ["run-tt-60C", "tt-60C.npz"]
+    with np.load(path, allow_pickle=False) as table:
+        assert str(table["CORNER"]) == "tt"
+        assert float(table["nch.TEMP"]) == float(table["pch.TEMP"]) == 60.0

@@ -1,11 +1,11 @@
-"""The rppd and the bias current's temperature factor at 60 C, against ngspice and a hand calculation."""
+"""The rppd and the bias current at 60 C, against ngspice and a hand calculation."""
 
 import re
 
 import pytest
 
 from helpers import SPEC
-from mictra import sizing_kit, spice, tia
+from mictra import gmid, sizing_kit, spice, tia
 
 WIDTH_UM = 1.0
 LENGTH_UM = 48.4
@@ -49,7 +49,7 @@ def test_rppd_rise_from_27_to_60_c_matches_the_kit_model(tmp_path):
                                  rel=0.01)
 
 
-# bias current's temperature factor
+# bias current at 60 C
 
 # rppd body terms, res_rppd in resistors_mod.lib: tc1=170e-6, tc2=0.4e-6 (per K and per K^2, from 27 C)
 TC1 = 170e-6
@@ -61,35 +61,27 @@ KELVIN_60 = 333.15
 BY_HAND = (KELVIN_60 / KELVIN_27) / (1 + TC1 * 33 + TC2 * 33 ** 2)
 
 
-def chip_and_fixed():
-    """The kit, the fixed parts with the segment length design_fixed chooses, and the chip from its spec file."""
-    chip, _ = tia.read_chip(SPEC)
-    kit = sizing_kit.read()
-    segment = tia.snap(kit.rppd.length(chip.rf_ohm / chip.rf_segments, chip.segment_width_um),
-                       tia.RPPD_MIN_LENGTH_UM)
-    fixed = tia.Fixed(segment_length_um=segment, bias_segments=2, order=tia.interleave(chip.rf_segments, 2),
-                      unit_width_um=0.0, pmos_width_um=0.0, sense_width_um=0.0)
-    return kit, fixed, chip
-
-
 def test_hand_calculation_is_what_it_says():
     assert BY_HAND == pytest.approx(1.10328, abs=1e-5)
 
 
-def test_temperature_factor_matches_the_hand_calculation():
-    kit, fixed, chip = chip_and_fixed()
-    assert fixed.segment_length_um == pytest.approx(LENGTH_UM, abs=0.1)
-    assert tia.temperature_factor(kit, fixed, chip, 60.0) == pytest.approx(BY_HAND, rel=0.01)
+@pytest.fixture(scope="module")
+def bias_parts():
+    chip, _ = tia.read_chip(SPEC)
+    kit = sizing_kit.read()
+    tables = tia.load_tables(tia.TABLES)
+    return chip, kit, tables, tia.design_fixed(chip, kit, tables)
 
 
-def test_temperature_factor_rppd_share_matches_the_hand_calculation():
-    # The rppd's share is 0.6 %, inside the 1 % of the factor, so it is held on its own. The heads
-    # fall with their own tc1 of -950e-6, so the code's share is -0.578 % against the body's -0.601 %.
-    kit, fixed, chip = chip_and_fixed()
-    share = tia.temperature_factor(kit, fixed, chip, 60.0) / (KELVIN_60 / KELVIN_27) - 1
-    assert share == pytest.approx(BY_HAND / (KELVIN_60 / KELVIN_27) - 1, rel=0.05)
-
-
-def test_temperature_factor_is_one_at_27_c():
-    kit, fixed, chip = chip_and_fixed()
-    assert tia.temperature_factor(kit, fixed, chip, 27.0) == pytest.approx(1.0, abs=1e-12)
+@pytest.mark.parametrize("mos", ["tt", "ss", "ff"])
+def test_bias_current_at_60_c_follows_vt_ln_k_over_rbias(bias_parts, mos):
+    # The beta multiplier's current is n VT ln K / Rbias, and n and the pmos mirror's output
+    # conductance move a little with temperature, so the tables' ratio is held within 3 %. A
+    # factor from the wrong temperature or a swapped sense lands 10 % or more away.
+    chip, kit, tables, fixed = bias_parts
+    currents = {}
+    for temp_c in (27.0, 60.0):
+        rbias = fixed.bias_segments * kit.rppd.resistance(chip.segment_width_um, fixed.segment_length_um,
+                                                          "res_bcs", temp_c)
+        currents[temp_c] = tia.solve_bias(tables[gmid.table_name(mos, temp_c)], fixed, rbias, 3.6).k
+    assert currents[60.0] / currents[27.0] == pytest.approx(BY_HAND, rel=0.03)

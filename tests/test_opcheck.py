@@ -1,11 +1,13 @@
 """The gm/ID table check: its judging, its worst pick and its case file."""
 
+import copy
 from dataclasses import replace
 
 import pytest
 
 from helpers import ROOT
-from mictra import lookup, opcheck
+from mictra import gmid, lookup, opcheck
+from mictra.gmid import GmidError
 from mictra.opcheck import CheckError, Point, Row, check_regions, in_band, load_cases, worst
 
 POINT = Point("nch", "weak", 1.25, 0.545, 1.25, 0.25)
@@ -52,8 +54,6 @@ def test_case_file_holds_three_regions_per_device():
 
 
 def test_case_points_lie_off_the_grid():
-    from mictra import gmid
-
     _, points = load_cases(CASES)
     for point in points:
         lengths = next(device.lengths_um for device in gmid.DEVICES if device.key == point.device)
@@ -96,6 +96,7 @@ def test_missing_case_file_fails(tmp_path):
 def tt_table():
     table = lookup.load(ROOT / "build" / "gmid" / "tt.npz")
     assert table.name == "tt"
+    assert table["nch"].temp_c == table["pch"].temp_c == 27.0
     return table
 
 
@@ -164,11 +165,47 @@ def test_run_at_tt_stops_on_a_label_before_any_simulation(tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
-def test_run_at_another_corner_leaves_the_labels_alone(tmp_path):
+def one_point(tmp_path, region="weak"):
+    """The committed case file's tolerances with point 3 alone, under the given label."""
     text = case_text()
     head = text[:text.index("[[point]]")]
-    point = '[[point]]\ndevice = "nch"\nregion = "weak"\nlength_um = 0.625\nvgs = 0.715\nvds = 0.55\nvsb = 0.05\n'
+    point = (f'[[point]]\ndevice = "nch"\nregion = "{region}"\nlength_um = 0.625\nvgs = 0.715\nvds = 0.55\n'
+             'vsb = 0.05\n')
     cases = tmp_path / "cases.toml"
     cases.write_text(head + point)
-    rows = opcheck.run(ROOT / "build" / "gmid" / "ss.npz", cases, tmp_path / "runs")
+    return cases
+
+
+def test_run_at_another_corner_leaves_the_labels_alone(tmp_path):
+    rows = opcheck.run(ROOT / "build" / "gmid" / "ss.npz", one_point(tmp_path), tmp_path / "runs")
     assert [row.quantity for row in rows] == ["ID", "GM", "CGG"]
+
+
+# direct operating points at the table's own temperature
+
+@pytest.mark.parametrize("temp_c", [0.0, 60.0])
+def test_direct_deck_carries_its_temperature(tmp_path, temp_c):
+    opcheck.direct(POINT, "tt", temp_c, tmp_path / "run")
+    deck = (tmp_path / "run" / gmid.DECK).read_text().splitlines()
+    assert [line for line in deck if line.startswith(".temp")] == [f".temp {temp_c:g}"]
+
+
+# Point 3 is labelled strong, which it is at no temperature, so these runs also show that the
+# labels are left alone at tt away from 27 C.
+@pytest.mark.parametrize("name, temp_c", [("tt-0C", 0.0), ("tt-60C", 60.0)])
+def test_run_at_the_temperature_of_its_table(tmp_path, name, temp_c):
+    rows = opcheck.run(ROOT / "build" / "gmid" / f"{name}.npz", one_point(tmp_path, "strong"), tmp_path / "runs")
+    assert [row.quantity for row in rows] == ["ID", "GM", "CGG"]
+    deck = (tmp_path / "runs" / "point1" / gmid.DECK).read_text().splitlines()
+    assert f".temp {temp_c:g}" in deck
+
+
+def test_table_at_a_temperature_off_the_list_fails_before_any_run(tt_table, tmp_path, monkeypatch):
+    devices = {name: copy.copy(device) for name, device in tt_table.devices.items()}
+    for device in devices.values():
+        device.temp_c = 25.0
+    stamped = lookup.Corner(tt_table.path, "tt", tt_table.noise_hz, devices)
+    monkeypatch.setattr(opcheck.lookup, "load", lambda path: stamped)
+    with pytest.raises(GmidError, match=r"25.0 C is not a table temperature"):
+        opcheck.run("tt-25C.npz", one_point(tmp_path), tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()

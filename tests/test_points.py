@@ -98,11 +98,18 @@ def test_figures_are_read_from_the_log():
     assert figures == {"pm_pt_deg": 76.0276, "pm_au_deg": 97.74987}
 
 
+def test_a_figure_printed_from_another_plot_is_read_without_its_prefix():
+    log = "idd_ramp_ua = 4.5e+01\ntran1.started = 1.000000e+00\n"
+    assert points.read_figures(log, ("started",), "run") == {"started": 1.0}
+
+
 @pytest.mark.parametrize("log, message", [
     (LOG.replace("pm_au_deg = 9.774987e+01\n", ""), "no pm_au_deg"),
     (LOG.replace("9.774987e+01", "9.77x"), "is not a number"),
     (LOG + "Error: measure  ugf_au  :  out of interval\n", "line 5 of the log"),
     ("", "no pm_pt_deg, pm_au_deg"),
+    (LOG.replace("9.774987e+01", "nan"), "pm_au_deg = nan is not a finite number"),
+    (LOG.replace("9.774987e+01", "inf"), "pm_au_deg = inf is not a finite number"),
 ])
 def test_a_missing_or_garbled_figure_fails(log, message):
     with pytest.raises(PointsError, match=message):

@@ -80,9 +80,37 @@ def test_sizes_are_a_valid_record_and_render_the_whole_tia(rf47k, tmp_path):
     assert text.count("\nXRB") == rf47k["bias"]["segments"] == rf47k["size"]["rnet"]["order"].count("B")
 
 
-def test_the_same_spec_gives_the_same_sizes(rf47k):
-    again = tia.size(SPECS / "rf47k.toml")
-    assert json.dumps(again, sort_keys=True) == json.dumps(rf47k, sort_keys=True)
+@pytest.fixture(scope="module")
+def rf100k():
+    return tia.size(SPECS / "rf100k.toml")
+
+
+def test_the_same_spec_gives_the_same_sizes(rf100k):
+    # make sizes the default chip before pytest runs, in a process of its own
+    built = ROOT / "build" / "rf100k" / "tia.json"
+    assert built.is_file(), f"no {built}; run make first"
+    assert json.dumps(rf100k, indent=1, sort_keys=True) + "\n" == built.read_text()
+
+
+def test_rf100k_gives_way_only_on_the_pt_black_psrr_stretch_row(rf100k):
+    assert set(rf100k["out_of_reach"]) == {"psrr_pt"}
+    entry = rf100k["out_of_reach"]["psrr_pt"]
+    assert entry["reason"] == tia.STRETCH_REASON
+    assert 45.0 < entry["worst"]["value"] < 50.0
+
+
+def test_rf100k_holds_the_ends_of_the_operating_range(rf100k):
+    ranges = rf100k["range"]
+    assert len(ranges) == len(tia.RANGE_MOS) * len(tia.RANGE_RES) * len(tia.RANGE_TEMPS_C) * len(tia.RANGE_VDDS)
+    for name, point in ranges.items():
+        assert point["idd_ua"] <= 60.0, name
+        assert min(point["headroom"].values()) >= 0.05, name
+        for load in tia.LOADS:
+            assert point[load]["in_pa"] <= 0.6, (name, load)
+            assert point[load].get("bw_cap_wcs_mhz", 1.0) >= 1.0, (name, load)
+            assert point[load].get("pm_cap_bcs_deg", 55.0) >= 55.0, (name, load)
+    assert sum("bw" in point["held"] for point in ranges.values()) == len(tia.RANGE_MOS)
+    assert sum("pm" in point["held"] for point in ranges.values()) == len(tia.RANGE_MOS)
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +141,10 @@ def test_an_unreachable_row_is_reported_with_its_best_figure(tmp_path, monkeypat
     spec.write_text(lines)
     monkeypatch.setattr(tia, "DE_GENERATIONS", 1)
     result = tia.size(spec)
-    assert set(result["out_of_reach"]) == {"bw_au"}
+    assert "bw_au" in result["out_of_reach"]
+    for name, entry in result["out_of_reach"].items():
+        if name != "bw_au":
+            assert name.startswith("psrr_") and entry["reason"] == tia.STRETCH_REASON
     entry = result["out_of_reach"]["bw_au"]
     assert entry["reason"] == tia.BLOCKED_REASON and entry["floor"]["tt"] is None
     assert 1.0 < entry["worst"]["value"] < 60.0
@@ -131,7 +162,7 @@ def test_a_constraint_of_the_sizing_own_still_stops_the_tool(monkeypatch):
 @pytest.mark.parametrize("order", [0, 1])
 def test_the_supply_rows_are_tried_last(order):
     rows = tia.read_rows(record.load(SPECS / "rf100k.toml")["rows"])
-    state = tia.State(None, rows, None, None, None, {}, {}, 1.0, {}, (), {})
+    state = tia.State(None, rows, None, None, None, {}, {}, {}, (), {})
     entries = [("idd_pt", "worst allowed case", -0.2), ("noise_au", "ss_rbcs", -0.05),
                ("bw_au at cap_wcs", "tt", -0.01), ("headroom mirror", "tt", -0.5)]
     if order:

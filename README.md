@@ -6,10 +6,11 @@ netlists, layouts drawn from the kit's PCells, and a sign-off run. The central b
 resistive-feedback TIA around a two-stage Miller op-amp. Beside it sits a PTAT temperature
 monitor built on npn13G2.
 
-The TIA is sized for both chips and simulated as a schematic at every corner (`doc/tia.md`).
-Two of its cells are drawn and signed off for DRC, LVS and extraction. The gm/ID tables of the
-hv MOS devices are built and held to direct operating points (`doc/gmid.md`), and the two
-electrode loads are fitted to the reference papers (`doc/electrode.md`).
+The TIA is sized for both chips and simulated as a schematic at every corner and at every
+vertex of the operating range (`doc/tia.md`, `doc/crossings.md`). Two of its cells are drawn
+and signed off for DRC, LVS and extraction. The gm/ID tables of the hv MOS devices are built at
+0, 27 and 60 C and held to direct operating points (`doc/gmid.md`), and the two electrode loads
+are fitted to the reference papers (`doc/electrode.md`).
 
 | cell | what it is | ports |
 |---|---|---|
@@ -29,15 +30,16 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make tables` | gm/ID tables of all five MOS corners into `build/gmid/` |
-| `make gmid-check` | the tt, ss and ff tables against direct operating points |
+| `make tables` | gm/ID tables of all five MOS corners at 27 C into `build/gmid/` (the sizing builds its own tt, ss and ff tables at 0, 27 and 60 C) |
+| `make gmid-check` | the nine tables the sizing reads against direct operating points at their temperatures |
 | `make charts` | gm/ID charts of the tt table |
 | `make loads` | fits both electrode loads and writes `benches/loads/` and `doc/electrode.md` |
 | `make loads-check` | the electrode subcircuits against their models in ngspice |
 | `make sizing` | `mictra size specs/<chip>.toml` into `build/<chip>/tia.json` |
 | `make netlists`, `make cells` | schematics and GDS files from `tia.json` |
-| `make compare` | predicted figures beside the schematic's simulated ones at tt and at the worst allowed supply case, and beside the drawn cells' areas |
+| `make compare` | predicted figures beside the schematic's simulated ones at tt and at the ends of the operating range, and beside the drawn cells' areas |
 | `make points` | the benches at points of our own (`benches/tia/points.toml`) that the TIA notes quote, for both chips |
+| `make crossings` | every TIA bench at the 80 vertices of the operating range into `doc/crossings.md` (`doc/crossings-rf47k.md` for `CHIP=rf47k`), outside CI |
 | `make signoff` | `signoff run signoff/tia.toml -D chip=<chip>` |
 
 `make` sets up its own Python. When `.venv` is missing or older than `pyproject.toml`, every
