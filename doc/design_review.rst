@@ -21,7 +21,7 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 73.2 deg with Pt-black at ss_rbcs (70.1 deg on rf47k), and 66.3 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the bench. The Miller capacitor fault (section Faults) is not built yet.
+     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 79.5 deg with Pt-black at ss_rbcs (74.0 deg on rf47k), and 72.7 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the bench. The Miller capacitor fault (section Faults) is not built yet.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
@@ -244,7 +244,7 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The Pt-black margin lost 9 deg for 0.1 pF on first_b, and fell to 51.5 deg at ss_rbcs with 0.2 pF on vin, 50 fF on first_b and on the compensation node and 0.3 pF on out.
      - high
      - Cf held at 0.25 pF or more, and wiring allowances on vin, first_b, the compensation node and out in the sizing model.
-     - The loop bench at three corners (74.0 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 65.9 deg or more on rf100k and 63.4 deg or more on rf47k at the three corners, outside CI.
+     - The loop bench at three corners (74.0 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 69.7 deg or more on rf100k and 63.4 deg or more on rf47k at the three corners, outside CI.
    * - 16
      - The model's phase margin read 5 to 6 deg above the bench, and rf47k fell to 52.1 deg with cap_bcs at ss_rbcs while its prediction passed.
      - high
@@ -259,7 +259,7 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The gold bandwidth fell to 0.98 MHz at res_wcs, cap_wcs, 60 C and 3.0 V, which the 27 C cap_wcs check could not see.
      - medium
      - The bandwidth target at cap_wcs rose from 1.06 to 1.12 times the limit.
-     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.178 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.627 MHz on rf47k.
+     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.098 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.627 MHz on rf47k.
    * - 19
      - The second-pole guard took the pole from a two-node formula that a large Rz makes wrong, so it passed while the non-dominant poles took 60 deg.
      - low
@@ -312,7 +312,7 @@ Findings of the layout plan's review
 ------------------------------------
 
 A second turn of review read the changed sections of the plan (Layout, The temperature monitor,
-Corners, CI and run time) and worked cases by hand and in ngspice. Its findings are numbered on
+Corners, CI and run time) and worked cases in closed form and in ngspice. Its findings are numbered on
 from the tables above, and those whose parts are not built yet join this table with those parts.
 
 .. list-table::
@@ -328,4 +328,4 @@ from the tables above, and those whose parts are not built yet join this table w
      - A crossing list that misses the worst vertex. The mirror's saturation margin was -5 mV only where mos_ff, res_bcs, 60 C and 3.6 V meet, and the planned list ran mos_ff with res_bcs only at 27 C and 3.3 V. No crossing bench printed a saturation margin. The same review run found the gold noise at 0.604 to 0.621 pA/rtHz at res_bcs and 60 C.
      - high
      - Every bench at every vertex of the operating range (80), and an operating-point bench that prints each device's vds - vdsat. The sizing reads tables at 0 and 60 C and holds the supply, the noise and every margin at the ends of the range. The binding cases stay in CI as rows and a corner of our own: ``sat_margin`` (at least 50 mV), the noise rows again over the range, start-up at 3.6 V as well as 3.0 V, and the corner ff_rbcs.
-     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 107.6 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.
+     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 108.5 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.

@@ -1222,6 +1222,13 @@ def candidate_kinds(blocked, state):
     return sorted(misses, key=lambda kind: (kind == "idd", misses[kind]))
 
 
+def stretch_misses(blocked, state):
+    """The stretch rows that miss their targets at a search's end point, each once."""
+    entries = blocked.result[2] if blocked.result else [(blocked.row, blocked.corner, blocked.slack)]
+    names = [blocking_row(name, state.rows) for name, _, slack in entries if slack < FEASIBLE]
+    return sorted({name for name in names if name and state.rows[name].stretch and name not in state.out_of_reach})
+
+
 def relax(state, blocked, search):
     """SLSQP from a search's end point with each kind of row that misses there out of reach in
     turn; the first kind that frees a point is set out of reach in the state. None where none does."""
@@ -1246,7 +1253,8 @@ def optimise_relaxing(state):
     for their best figures with every other row held.
 
     The stretch rows, which gate nothing, give way first: where SLSQP from the start meets every
-    row without them, they are out of reach and their figures are the best found. Otherwise the
+    row without those of them that miss at its end point, these are out of reach and their
+    figures are the best found. Otherwise the
     rows that block are found by trial: for each kind of row that misses its target at the end
     point of SLSQP from the start, its rows (both loads) leave the constraints and SLSQP starts
     again from that point. The first kind that frees a point is taken. The supply rows are tried
@@ -1260,7 +1268,7 @@ def optimise_relaxing(state):
     except Blocked as first:
         blocked = first
 
-    stretch = [name for name, row in state.rows.items() if row.stretch and name not in state.out_of_reach]
+    stretch = stretch_misses(blocked, state)
     if stretch:
         trial = relaxed(state, stretch, STRETCH_REASON)
         state.out_of_reach, state.reasons = trial.out_of_reach, trial.reasons

@@ -38,9 +38,9 @@ def parse_range(text=RANGE):
 
 
 def test_parse_reads_a_line_with_its_point():
-    assert parse_worst() == {"supply_worst.idd_pt_ua": 56.337, "supply_worst.idd_au_ua": 56.337,
+    assert parse_worst() == {"supply_worst.idd_pt_ua": 56.343, "supply_worst.idd_au_ua": 56.343,
                              "range_noise.in_pt_pa": 0.5175, "range_noise.in_au_pa": 0.58027}
-    assert parse_range()["range_op.margin_mirror_b_mv"] == 107.63
+    assert parse_range()["range_op.margin_mirror_b_mv"] == 107.88
 
 
 def test_lines_at_the_points_of_the_range_leave_the_nominal_figures():

@@ -107,3 +107,18 @@ def test_a_60_c_context_takes_rf_at_60_c():
 
     # the beta multiplier's current is near PTAT, so it rises from 0 to 60 C by about 333/273
     assert 1.1 < hot.bias.k / cold.bias.k < 1.35
+
+
+# stretch rows that give way
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_only_the_stretch_rows_that_miss_give_way(order):
+    _, checked = tia.read_chip(SPEC)
+    rows = tia.read_rows(checked)
+    state = tia.State(None, rows, None, None, None, {}, {}, {}, ("psrr_au",), {})
+    entries = [("psrr_pt", "tt", -0.01), ("psrr_pt", "ss_rbcs", -0.02), ("area", "tt", 0.05),
+               ("psrr_au", "tt", -0.03), ("noise_au", "ss_rbcs_60C_3V", -0.04), ("second pole", "tt", -0.5)]
+    if order:
+        entries.reverse()
+    blocked = tia.Blocked("second pole", "tt", -0.5, None, (0.0, None, entries))
+    assert tia.stretch_misses(blocked, state) == ["psrr_pt"]
