@@ -162,7 +162,7 @@ of each row:
 The Pt-black figures are never the worst of Zt error, bandwidth and noise, and the gold phase
 margin is 86 deg or more. The cap corner moves the noise by less than 0.01 % and the supply and operating point not at all.
 The systematic offset of rf100k runs from -0.98 mV (ff, rbcs, 60 C, 3.6 V) to -0.52 mV (ss,
-rwcs, 0 C, 3.0 V). The run takes 3.6 to 4 minutes on 4 or 5 workers of this machine.
+rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 3.1 minutes on 4 workers.
 
 The vertices that bind stay in CI. The sign-off configuration has a corner of our own, ff_rbcs,
 and rows of our own: `sat_margin` (at least 50 mV from the operating-point bench
