@@ -89,9 +89,8 @@ DECIBELS = Rule("difference", 20 * math.log10(FACTOR), "dB")
 DEGREES = Rule("difference", 11.0, "deg")
 
 # The sizing holds every saturation margin 100 mV and the row asks 50 mV, so a prediction within
-# 50 mV of the bench keeps the row met.
-MARGIN_ROW_MV = 50.0
-MILLIVOLTS = Rule("difference", tia.HEADROOM_V * 1e3 - MARGIN_ROW_MV, "mV")
+# 50 mV of the bench keeps the row met. Like the degrees, it stays fixed if the sizing's margin grows.
+MILLIVOLTS = Rule("difference", 50.0, "mV")
 
 # bench figure: where the sizing's output holds its prediction, and the rule
 COMPARED = {}

@@ -766,15 +766,15 @@ def range_figures(design, context, held, chip, fixed, kit, loads, exact):
     at cap_wcs or the phase margin at cap_bcs where that point holds them."""
     operation = operate(design, context, chip, fixed, exact)
     amp = amplifier(operation, design, context, chip, kit)
+    high = amplifier(operation, design, context, chip, kit, "cap_wcs")
+    low = amplifier(operation, design, context, chip, kit, "cap_bcs")
     figures = {"idd_ua": operation.supply * 1e6}
     for load, impedance in loads.items():
         network = model.Network(amp, impedance, refine=exact)
         entry = {"in_pa": model.input_noise(network)[0] * 1e12}
         if "bw" in held:
-            high = amplifier(operation, design, context, chip, kit, "cap_wcs")
             entry["bw_cap_wcs_mhz"] = model.Network(high, impedance, exact).bandwidth() / 1e6
         if "pm" in held:
-            low = amplifier(operation, design, context, chip, kit, "cap_bcs")
             entry["pm_cap_bcs_deg"] = model.Network(low, impedance, exact).crossing()[1]
         if load == "au":
             swing, _ = model.drive(network)
