@@ -72,12 +72,18 @@ charts: $(GMID)/tt.npz | $(STAMP)
 # chip is drawn from its output
 sizing: $(SIZES)
 
-SIZING_SOURCES := mictra/tia.py mictra/sizing_model.py mictra/sizing_kit.py mictra/lookup.py mictra/record.py \
+OPTIMUM := $(BUILD)/optimum.json
+SIZING_SOURCES := mictra/tia.py mictra/sizing_model.py mictra/sizing_kit.py mictra/lookup.py \
 	mictra/electrode.py benches/loads/constants.toml signoff/tia.limits.toml
 
-$(SIZES): $(SPEC) $(SIZING_SOURCES) $(SIZING_TABLES) | $(STAMP)
+$(OPTIMUM): $(SPEC) $(SIZING_SOURCES) $(SIZING_TABLES) | $(STAMP)
 	@mkdir -p $(BUILD)
-	$(PYTHON) -m mictra size $(SPEC) --out $@
+	$(PYTHON) -m mictra optimise $(SPEC) --out $@
+
+# The drawn sizes come from the stored end point, so a change to how they are drawn or recorded
+# (the planted circuit faults among them) takes seconds and no optimisation.
+$(SIZES): $(OPTIMUM) mictra/sizes.py mictra/record.py | $(STAMP)
+	$(PYTHON) -m mictra size $(SPEC) --optimum $(OPTIMUM) --out $@
 
 $(NETLISTS) &: $(SIZES) templates/tia.spice.j2 templates/tia_pair.spice.j2 templates/tia_rnet.spice.j2 \
 		mictra/netlist.py mictra/record.py | $(STAMP)
@@ -99,6 +105,21 @@ CROSSINGS_DOC := doc/crossings$(if $(filter rf100k,$(CHIP)),,-$(CHIP)).md
 crossings: netlists | $(STAMP)
 	$(PYTHON) -m mictra crossings --chip $(CHIP) --out build/crossings/$(CHIP) --doc $(CROSSINGS_DOC)
 
+# the offset over 400 mismatch samples at tt, outside CI
+.PHONY: mc400
+
+OFFSET_DOC := doc/offset$(if $(filter rf100k,$(CHIP)),,-$(CHIP)).md
+OFFSET_WORKERS ?= 4
+
+mc400: netlists | $(STAMP)
+	$(PYTHON) -m mictra offset --chip $(CHIP) --out build/mc400/$(CHIP) --doc $(OFFSET_DOC) --workers $(OFFSET_WORKERS)
+
+# every bench on variants of the sizing, each with one quantity scaled, outside CI
+.PHONY: draws
+
+draws: $(SIZES) | $(STAMP)
+	$(PYTHON) -m mictra draws $(SIZES) --out build/draws/$(CHIP)
+
 # electrode loads, generated into benches/loads and doc, committed
 .PHONY: loads loads-check
 
@@ -111,8 +132,14 @@ loads-check: | $(STAMP)
 pytest: all | $(STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: all
-	signoff run signoff/tia.toml -D chip=$(CHIP)
+# both chips, one after the other; the 47 kOhm chip is the acceptance case
+SIGNOFF_CHIPS := rf100k rf47k
+
+signoff: $(SIGNOFF_CHIPS:%=signoff-%)
+
+signoff-%: | $(STAMP)
+	$(MAKE) CHIP=$* all
+	signoff run signoff/tia.toml -D chip=$*
 
 test: pytest gmid-check loads-check compare signoff
 

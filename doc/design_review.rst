@@ -21,12 +21,12 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 79.5 deg with Pt-black at ss_rbcs (74.0 deg on rf47k), and 72.7 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the bench. The Miller capacitor fault (section Faults) is not built yet.
+     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 79.0 deg with Pt-black at ss_rbcs (73.1 deg on rf47k), and 72.1 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the bench. The sign-off run's faults check draws Cc at a quarter and sees the Pt-black margin fall to 33.6 deg (rf100k) and 32.1 deg (rf47k) at ss_rbcs.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
      - Each row's floor is computed per corner before optimising. A row whose floor is past its limit becomes a second objective and is reported out of reach. Any other infeasibility stops with an error that names row and corner. Differential evolution is capped by generations, and the noise fault's miss is listed for ``tia-rf47k`` alone.
-     - Yes for the sizing. A pytest test sizes rf47k and finds its noise rows out of reach with their floors and every other row met in prediction. The ``-D chip=rf47k`` sign-off run and the fault miss (section Faults) are not built yet.
+     - Yes. A pytest test sizes rf47k and finds its noise rows out of reach with their floors and every other row met in prediction. ``make test`` runs ``signoff run signoff/tia.toml -D chip=rf47k``, whose noise rows are open with their best figures, and the pair fault's noise entry is a listed miss for ``tia-rf47k`` alone.
    * - 3
      - At ss_rbcs with the gold load the pair gives 14.9 nV/rtHz at 10 kHz and a 40/10 um NMOS mirror 8 nV. That is 16.9 nV in all against a 16.2 nV allowance, so the input noise is 0.612 pA/rtHz.
      - medium
@@ -36,12 +36,12 @@ Findings of the first review
      - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
      - medium
      - The current is budgeted at res_bcs, 60 C and 3.6 V with the start-up branch included, which gives about 47 uA typical. That case joins the crossings for the supply and noise rows.
-     - Yes on the schematic. The sizing solves the supply on 60 C tables at res_bcs and 3.6 V (56.7 uA for rf100k), and ``make compare`` holds that to the supply bench at ss_rbcs, 60 C and 3.6 V (56.3 uA). ``make crossings`` runs the supply bench at all 80 vertices of the operating range (at most 56.5 uA, at mos_sf, res_bcs, 60 C, 3.6 V).
+     - Yes on the schematic. The sizing solves the supply on 60 C tables at res_bcs and 3.6 V (56.7 uA for rf100k), and ``make compare`` holds that to the supply bench at ss_rbcs, 60 C and 3.6 V (56.3 uA). ``make crossings`` runs the supply bench at all 80 vertices of the operating range (at most 56.4 uA, at mos_sf, res_bcs, 60 C, 3.6 V).
    * - 5
      - With a 25 mV VGS step, linear interpolation is 5 to 6.6 % off in ID and gm in weak inversion, 2.7 % at the pair's point and 14 % between L = 5 and 10 um. The planned 1 % table test fails off the grid.
      - medium
      - A 10 mV VGS step, interpolation of log(ID) and log(L), lookups on the branch above the gm/ID peak, and test points off the grid (L = 1.25 and 7.5 um).
-     - Yes. ``make gmid-check`` holds the tables at twelve points off the grid at tt, ss and ff (see Later changes).
+     - Yes. ``make gmid-check`` holds the tables, now on a 20 mV VGS step, at thirteen points off the grid at tt, ss and ff (see Later changes).
    * - 6
      - The TIA's input impedance (near 4 kOhm and inductive at 1 MHz) makes Zt depend on the load. With Cf, abs(Zt)/Rf at 1 MHz is 0.82 with gold and 0.99 with Pt-black, so a closed-loop model meets 5 % on one load at most.
      - medium
@@ -51,7 +51,7 @@ Findings of the first review
      - A 1:4 npn patch that both schematic and layout follow gives a 1:4 layout that matches a 1:4 schematic, and the slope prediction follows too. A generator that refuses ratio 4 only crashes.
      - medium
      - Layout faults (npn 1:4, the open compensation net) touch only the drawing. The npn fault draws four Q2 units as dummies in a whole, DRC-clean array. Circuit faults change the sizing output after optimisation.
-     - Not built yet. The faults check of the TIA and temperature monitor sign-off runs (section Faults).
+     - Partly. The circuit faults (Cc and the pair's width at a quarter) change the drawn sizes in ``mictra/sizes.py`` after the optimiser, and the TIA sign-off run's faults check plants them. The layout faults come with the whole TIA layout and the temperature monitor (section Faults).
    * - 8
      - On a fresh checkout there are no sign-off values when the views are built, and a run empties its folder first. A datasheet built from them fails before the run or lags one run behind, and a time stamp in it differs on every run.
      - medium
@@ -81,7 +81,7 @@ A second review read the plan and the specification and simulated nothing. It ra
      - No TIA bench checks that the self-biased loop starts. Every bench starts from a DC operating point, which can find the conducting state of the beta multiplier even when the start-up branch fails. The temperature monitor has a start-up bench and the TIA has none.
      - high
      - A TIA transient bench ramps vdd from 0 V with every node at 0, slowly enough that coupling through device capacitance cannot start the loop. It runs at every corner, at 0 and 60 C and 3.0 V, and fails unless the supply current and v(out) reach their operating-point values.
-     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off it reads 0 at 0 C, and the sign-off run's faults check plants that patch and sees the row fail.
+     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off it reads 0 at ss_rbcs, 0 C and 3.0 V on rf100k, and the sign-off run's faults check plants that patch and sees the row fail. On rf47k the loop leaves its zero-current state without the start-up device at all 16 points, so that fault is a listed miss there.
    * - 2
      - The crossings run only the shortest bench, which can't see bandwidth, stability or noise. A design at the GBW floor at ff_rwcs loses GBW to the larger Cc of cap_wcs, and at mos_ss with res_wcs and cap_wcs its gold bandwidth falls below the 1 MHz row.
      - medium
@@ -96,7 +96,7 @@ A second review read the plan and the specification and simulated nothing. It ra
      - Nothing sizes or tests the output stage for the 40 mV drive. At 1 MHz with the gold load the output's peak current can exceed the standing current that the sizing gives the second stage, and the PMOS current-source load can source no more than that, so the output clips.
      - medium
      - A sizing constraint puts the second stage's standing current at res_wcs above the peak current for 40 mV at 1 MHz with the gold load, and the tail current above Cc times the slew rate. A transient bench compares the output's fundamental with the AC result at each corner.
-     - Yes on the schematic. The sizing holds the second stage's current at 1.15 times the peak, and the drive bench's fundamental lies within 0.53 % of the AC result at every corner (row ``drive_au`` of our own).
+     - Yes on the schematic. The sizing holds the second stage's current at 1.15 times the peak, and the drive bench's fundamental lies within 0.15 % of the AC result at every corner (row ``drive_au`` of our own).
 
 Case 2 in numbers
 ~~~~~~~~~~~~~~~~~
@@ -221,7 +221,7 @@ the VSB half sound and four faults on the L axis and in the check.
      - ``.ci/run`` builds the tables with ``make -j``.
      - The CI run's time in the closing note of that change.
 
-The grid now holds 14 lengths and 16 values of VSB, so a corner takes 272 MB and all five take
+The grid then held 14 lengths and 16 values of VSB, so a corner took 272 MB and all five took
 2 min 36 s on 8 cores.
 
 The TIA's compensation
@@ -244,12 +244,12 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The Pt-black margin lost 9 deg for 0.1 pF on first_b, and fell to 51.5 deg at ss_rbcs with 0.2 pF on vin, 50 fF on first_b and on the compensation node and 0.3 pF on out.
      - high
      - Cf held at 0.25 pF or more, and wiring allowances on vin, first_b, the compensation node and out in the sizing model.
-     - The loop bench at three corners (74.0 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 69.7 deg or more on rf100k and 63.4 deg or more on rf47k at the three corners, outside CI.
+     - The loop bench at three corners (73.1 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 69.2 deg or more on rf100k and 63.2 deg or more on rf47k at the three corners, outside CI.
    * - 16
      - The model's phase margin read 5 to 6 deg above the bench, and rf47k fell to 52.1 deg with cap_bcs at ss_rbcs while its prediction passed.
      - high
      - The phase margin targets carry 6 deg more. Since the pair grew for the noise at 60 C, the model reads 6.5 to 8 deg above the bench, and the targets carry 8.5 deg more.
-     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 69.2 deg or more at the three corners (58.4 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
+     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 68.6 deg or more at the three corners (58.4 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
    * - 17
      - With the Pt-black resistance doubled or the electrode open the margin fell to 52.7 and 42.4 deg.
      - medium
@@ -259,7 +259,7 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The gold bandwidth fell to 0.98 MHz at res_wcs, cap_wcs, 60 C and 3.0 V, which the 27 C cap_wcs check could not see.
      - medium
      - The bandwidth target at cap_wcs rose from 1.06 to 1.12 times the limit.
-     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.098 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.627 MHz on rf47k.
+     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.099 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.193 MHz on rf47k.
    * - 19
      - The second-pole guard took the pole from a two-node formula that a large Rz makes wrong, so it passed while the non-dominant poles took 60 deg.
      - low
@@ -286,17 +286,17 @@ of their own, the set-up of a fresh clone) were repairs of the tools and their t
      - The offset rows held only the upper end of the mean plus three sigma. The systematic offset is negative, so the lower end (-2.30 mV with the gold load at tt in the offset run of the sign-off's schematic items) is the one that matters, and nothing judged it.
      - high
      - The locked rows now give a min of -5 mV as well. The spec-file reader, the locked-row check and the sizing's offset constraint carry both bounds.
-     - The sign-off run on the schematic at tt (-2.30 to 0.54 mV with the gold load), and tests just past -5 and +5 mV.
+     - The sign-off run on the schematic at tt (-1.85 to 0.53 mV with the gold load), and tests just past -5 and +5 mV.
    * - 21
      - The sizing predicted the systematic offset at +0.93 mV while the offset run's mean was -0.84 mV. The leftover current on first_b was divided by gm with the wrong sign.
      - medium
      - The input offset is minus the leftover current over gm, which the sizing now holds at both ends with the Pelgrom sigma.
-     - A test against a hand calculation, and ``make compare``, which holds the signed prediction (-0.97 mV) to the mean of the 40 samples (-0.83 mV).
+     - A test against a hand calculation, and ``make compare``, which holds the signed prediction (-0.74 mV with the gold load) to the mean of the 40 samples (-0.66 mV).
    * - 22
      - ``mictra compare`` held every figure as a ratio, so a PSRR 6 dB off or a phase margin of 60 deg predicted against 31 deg simulated passed.
      - medium
      - Decibels are held as a difference under 6 dB, phase margins under 11 deg (the sizing's margin), the systematic offset by sign and ratio. The supply at the worst allowed case and the areas of the drawn cells are compared as well.
-     - Tests that plant a factor of 2, 6 dB, 11 deg or a swapped sign in each of the 22 figures and see it fail.
+     - Tests that plant a factor of 2, 6 dB, 11 deg or a swapped sign in each of the 25 figures and see it fail.
    * - 23
      - A spec file that differed from the first chip only in its name and Rf was refused with no output, because the amplifier's noise share did not fit under the supply row while Rf alone met the noise row.
      - medium
@@ -328,4 +328,47 @@ from the tables above, and those whose parts are not built yet join this table w
      - A crossing list that misses the worst vertex. The mirror's saturation margin was -5 mV only where mos_ff, res_bcs, 60 C and 3.6 V meet, and the planned list ran mos_ff with res_bcs only at 27 C and 3.3 V. No crossing bench printed a saturation margin. The same review run found the gold noise at 0.604 to 0.621 pA/rtHz at res_bcs and 60 C.
      - high
      - Every bench at every vertex of the operating range (80), and an operating-point bench that prints each device's vds - vdsat. The sizing reads tables at 0 and 60 C and holds the supply, the noise and every margin at the ends of the range. The binding cases stay in CI as rows and a corner of our own: ``sat_margin`` (at least 50 mV), the noise rows again over the range, start-up at 3.6 V as well as 3.0 V, and the corner ff_rbcs.
-     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 108.5 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.
+     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 108.1 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.
+
+Findings of the fault and offset review
+---------------------------------------
+
+A third turn of review planted the circuit faults of the plan in copies of rf100k's schematic,
+ran the offset bench over 400 samples, and drew 12 random variants of rf100k (seed 20261220),
+each with one sized quantity scaled by 1/4, 1/2, 2 or 4, on the schematic benches at the three
+corners. Its findings are numbered on from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Cc at a quarter gave 36.5 to 49.2 deg with Pt-black at every corner while gold kept 78 deg or more, and no fault entry planted it.
+     - medium
+     - The fault ``miller-quarter`` draws Cc at a quarter of the optimiser's capacitance in ``mictra/sizes.py``, after the predicted figures are checked, and expects ``pm_pt`` to fail.
+     - The sign-off run's faults check on both chips (33.6 deg on rf100k and 32.1 deg on rf47k at ss_rbcs).
+   * - 27
+     - The input pair at a quarter width gave 0.77 pA/rtHz at tt, but its offset's lower end was -3.55 mV, inside the 5 mV row, so an offset fault entry catches nothing.
+     - medium
+     - The faults ``pair-quarter-noise`` and ``pair-quarter-offset`` plant the same patch. The offset entry's miss is listed with its figures, and the design is not made worse to catch it.
+     - The faults check. The noise row catches it on rf100k (0.704 pA/rtHz at ss_rbcs). The offset rows read -2.77 to 1.36 mV (rf100k) and -3.52 to 1.80 mV (rf47k), and both misses, and the noise entry on rf47k, stand in ``signoff/pending``.
+   * - 28
+     - Each fault copied the whole build folder (1.4 GB, most of it gm/ID tables) and a circuit fault that changes the sizing's source reran the optimiser, so five faults on two chips would not fit CI on two cores.
+     - medium
+     - The tables take a 20 mV VGS step, which halves each run and each table (145.6 MB). The sizing writes the optimiser's end point to ``build/<chip>/optimum.json``, and the drawn sizes come from it in a step of their own, so a circuit fault redraws in about 20 s.
+     - ``make gmid-check`` holds the nine tables at the middle of a VGS step (worst -0.86 %, pch gm at ss and 0 C, against 1 %). A pytest test sizes rf100k afresh and finds the same output that ``make`` drew from the stored end point.
+   * - 29
+     - Four of the 12 random variants passed every binding row: start_sense L at a quarter and at twice, and the pair's W at twice and four times, where only the PSRR stretch row moved (45.9 and 40.1 dB).
+     - medium
+     - ``make draws`` builds the four variants and runs every bench on each. The start-up bench was blind to a kick that lets go early, because the loop still creeps up on sub-threshold currents. It now prints the start time, held by the row ``start_time`` of our own (at most 100 us), and the operating-point bench prints the kick's current, held by ``kick_off`` (at most 1 % of the unit branch).
+     - ``make draws``, outside CI, and the ``draw:`` rows of ``signoff/pending``, which give each variant's figures and what we make of it.
+   * - 30
+     - The start-up fault's build ran ``make netlists``, which builds the default chip, so the 47 kOhm chip's fault run judged an unchanged netlist.
+     - low
+     - Each fault's build names the chip (``make netlists CHIP=$chip``).
+     - The rf47k sign-off run in ``make test``. It showed that rf47k's loop starts without the start-up device, which is a listed miss.

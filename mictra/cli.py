@@ -1,11 +1,13 @@
 """The mictra command."""
 
 import argparse
+import json
 import os
 import sys
+from pathlib import Path
 
-from mictra import (charts, compare, crossings, electrode, gmid, loadcheck, lookup, netlist, opcheck, points, record,
-                    sizing_kit, tia)
+from mictra import (charts, compare, crossings, draws, electrode, gmid, loadcheck, lookup, netlist, offset, opcheck,
+                    points, record, sizes, sizing_kit, tia)
 
 
 def verdict(rows, check, sense):
@@ -25,6 +27,11 @@ def main(argv=None):
     sizing.add_argument("spec", help="spec file, such as specs/rf100k.toml")
     sizing.add_argument("--out", help="sizing output (default build/CHIP/tia.json)")
     sizing.add_argument("--tables", default="build/gmid", help="folder of the tt, ss and ff gm/ID tables at 0, 27 and 60 C")
+    sizing.add_argument("--optimum", help="the optimiser's end point from mictra optimise (default: optimise here)")
+    search = commands.add_parser("optimise", help="run the TIA sizing's optimiser and store its end point")
+    search.add_argument("spec", help="spec file, such as specs/rf100k.toml")
+    search.add_argument("--out", help="end point (default build/CHIP/optimum.json)")
+    search.add_argument("--tables", default="build/gmid", help="folder of the tt, ss and ff gm/ID tables at 0, 27 and 60 C")
     tables = commands.add_parser("gmid", help="simulate the gm/ID tables of the hv MOS devices")
     tables.add_argument("--corner", action="append", choices=gmid.CORNERS,
                         help="MOS corner, may be repeated (default all five)")
@@ -60,6 +67,18 @@ def main(argv=None):
     vertices.add_argument("--out", help="folder for the runs and the CSV (default build/crossings/CHIP)")
     vertices.add_argument("--doc", default="doc/crossings.md")
     vertices.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="vertices at once")
+    mismatch = commands.add_parser("offset", help="the TIA's offset over mismatch samples at tt, held to its rows")
+    mismatch.add_argument("--chip", default="rf100k")
+    mismatch.add_argument("--out", help="folder for the runs (default build/mc400/CHIP)")
+    mismatch.add_argument("--doc", default="doc/offset.md", help="document; its histogram goes beside it as PNG")
+    mismatch.add_argument("--workers", type=int, default=offset.WORKERS, help="samples at once")
+    mismatch.add_argument("--samples", type=int, default=offset.SAMPLES)
+    mismatch.add_argument("--seed", type=int, default=offset.SEED, help="signoff's draw of samples")
+    variants = commands.add_parser("draws", help="variants with one sized quantity scaled, run on every bench")
+    variants.add_argument("sizes", help="sizing output, such as build/rf100k/tia.json")
+    variants.add_argument("--out", help="folder for the variants and their runs (default build/draws/CHIP)")
+    variants.add_argument("--config", default=draws.CONFIG)
+    variants.add_argument("--cores", type=int, default=4, help="cores for signoff sim")
     arguments = parser.parse_args(argv)
 
     try:
@@ -69,11 +88,19 @@ def main(argv=None):
                 print(f"wrote {path}")
         elif arguments.command == "size":
             out = arguments.out or f"build/{record.load(arguments.spec)['chip']}/tia.json"
-            result = tia.write(arguments.spec, out, arguments.tables)
-            print(tia.summary(result))
+            found = sizes.read_optimum(arguments.optimum) if arguments.optimum else None
+            result = sizes.write(arguments.spec, out, arguments.tables, found)
+            print(sizes.summary(result))
             print(f"wrote {out}")
-            for line in tia.out_of_reach_lines(result):
+            for line in sizes.out_of_reach_lines(result):
                 print(f"mictra size: {result['chip']}: {line}", file=sys.stderr)
+        elif arguments.command == "optimise":
+            out = Path(arguments.out or f"build/{record.load(arguments.spec)['chip']}/optimum.json")
+            found, _ = tia.optimum(arguments.spec, arguments.tables)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps(found, indent=1, sort_keys=True) + "\n")
+            print(f"{found['chip']}: {found['optimiser']['method']}, {found['optimiser']['evaluations']} evaluations")
+            print(f"wrote {out}")
         elif arguments.command == "gmid":
             for corner in arguments.corner or gmid.CORNERS:
                 print(f"wrote {gmid.build(corner, arguments.out, arguments.temp)}")
@@ -104,6 +131,23 @@ def main(argv=None):
             print(crossings.summary(missed))
             print(f"wrote {arguments.doc} and {out}/crossings.csv")
             return 1 if missed else 0
+        elif arguments.command == "offset":
+            out = arguments.out or f"build/mc400/{arguments.chip}"
+            command = (f"mictra offset --chip {arguments.chip} --out {out} --doc {arguments.doc} "
+                       f"--workers {arguments.workers}"
+                       + (f" --samples {arguments.samples}" if arguments.samples != offset.SAMPLES else "")
+                       + (f" --seed {arguments.seed}" if arguments.seed != offset.SEED else ""))
+            missed, found, limits = offset.bench(arguments.chip, out, arguments.doc, arguments.workers, command,
+                                                 arguments.samples, arguments.seed)
+            print(offset.summary(missed, found, limits))
+            print(f"wrote {arguments.doc}, {os.path.splitext(arguments.doc)[0]}.png and {out}/offset.csv")
+            return 1 if any(missed.values()) else 0
+        elif arguments.command == "draws":
+            out = arguments.out or f"build/draws/{record.load(arguments.sizes)['chip']}"
+            held_rows, results, failed = draws.run(arguments.sizes, out, arguments.config, arguments.cores)
+            print(draws.report(held_rows, results, failed))
+            if failed:
+                raise draws.DrawsError(f"the runs of {', '.join(failed)} failed")
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
                 print(f"wrote {path}")
@@ -119,7 +163,7 @@ def main(argv=None):
             return verdict(rows, "electrode load check", "passed")
     except (record.RecordError, gmid.GmidError, lookup.TableError, opcheck.CheckError, electrode.ElectrodeError,
             loadcheck.LoadCheckError, compare.CompareError, tia.SizingError, sizing_kit.KitError,
-            tia.model.ModelError, points.PointsError) as error:
+            tia.model.ModelError, points.PointsError, offset.OffsetError, draws.DrawsError) as error:
         print(f"mictra: {error}", file=sys.stderr)
         return 1
     return 0

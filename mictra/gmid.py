@@ -60,7 +60,9 @@ class Device:
         return f"@n.{self.prefix}{index + 1}.n{self.model}[{variable}]"
 
 
-VGS = Sweep(0.0, 0.01, 331)
+# VGS in 20 mV steps, which halves each run and each table against 10 mV. The table check holds
+# at the middle of a step.
+VGS = Sweep(0.0, 0.02, 166)
 VDS = Sweep(0.0, 0.1, 34)
 # VSB in 0.1 V steps, because log ID moves by a factor of 2 per 0.1 V in weak inversion and
 # bends with it, so a 0.5 V step was 10 to 30 % off between nodes.

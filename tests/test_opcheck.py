@@ -58,7 +58,7 @@ def test_case_points_lie_off_the_grid():
     for point in points:
         lengths = next(device.lengths_um for device in gmid.DEVICES if device.key == point.device)
         assert point.length_um not in lengths
-        assert round(point.vgs / 0.01, 6) % 1 != 0
+        assert round(point.vgs / gmid.VGS.step, 6) % 1 == 0.5
         assert round(point.vds / 0.1, 6) % 1 != 0
         assert round(point.vsb / 0.1, 6) % 1 != 0
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mictra import netlist, record, tia
+from mictra import netlist, record, sizes, tia
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = ROOT / "specs"
@@ -15,7 +15,7 @@ BOLTZMANN = 1.380649e-23
 
 @pytest.fixture(scope="module")
 def rf47k():
-    return tia.size(SPECS / "rf47k.toml")
+    return sizes.size(SPECS / "rf47k.toml")
 
 
 def test_rf47k_noise_is_out_of_reach_with_its_floors(rf47k):
@@ -82,7 +82,7 @@ def test_sizes_are_a_valid_record_and_render_the_whole_tia(rf47k, tmp_path):
 
 @pytest.fixture(scope="module")
 def rf100k():
-    return tia.size(SPECS / "rf100k.toml")
+    return sizes.size(SPECS / "rf100k.toml")
 
 
 def test_the_same_spec_gives_the_same_sizes(rf100k):
@@ -115,7 +115,7 @@ def test_rf100k_holds_the_ends_of_the_operating_range(rf100k):
 
 @pytest.fixture(scope="module")
 def rf68k():
-    return tia.size(ROOT / "tests" / "cases" / "rf68k.toml")
+    return sizes.size(ROOT / "tests" / "cases" / "rf68k.toml")
 
 
 def test_a_chip_whose_amplifier_share_does_not_fit_gets_its_noise_rows_out_of_reach(rf68k):
@@ -140,7 +140,7 @@ def test_an_unreachable_row_is_reported_with_its_best_figure(tmp_path, monkeypat
     spec = tmp_path / "rf100k.toml"
     spec.write_text(lines)
     monkeypatch.setattr(tia, "DE_GENERATIONS", 1)
-    result = tia.size(spec)
+    result = sizes.size(spec)
     assert "bw_au" in result["out_of_reach"]
     for name, entry in result["out_of_reach"].items():
         if name != "bw_au":
@@ -156,7 +156,7 @@ def test_a_constraint_of_the_sizing_own_still_stops_the_tool(monkeypatch):
     monkeypatch.setattr(tia, "SLSQP_ITERATIONS", 3)
     monkeypatch.setattr(tia, "DE_GENERATIONS", 1)
     with pytest.raises(tia.SizingError, match=r"after SLSQP and 1 generations .* second pole at (tt|ss_rbcs|ff_rwcs)"):
-        tia.size(SPECS / "rf100k.toml")
+        sizes.size(SPECS / "rf100k.toml")
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -47,5 +47,10 @@ let sat_margin_mv = minimum(margins)
 let vos_systematic_mv = (v(out) - v(vref)) * 1e3
 let idd_ua = -i(vdd) * 1e6
 print sat_margin_mv vos_systematic_mv idd_ua
+
+* start-up kick left conducting: its current flows from pbias into nbias, beside the unit branch
+let kick_vgs_mv = @n.xtia.xstart_kick.nsg13_hv_nmos[vgs] * 1e3
+let kick_share_pct = 100 * abs(@n.xtia.xstart_kick.nsg13_hv_nmos[ids] / @n.xtia.xbias_unit.nsg13_hv_nmos[ids])
+print kick_vgs_mv kick_share_pct
 .endc
 .end

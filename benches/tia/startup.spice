@@ -34,5 +34,12 @@ let out_error_mv = 1000 * abs(out_ramp_v - op1.out_ref_v)
 * started: within 5 % of the operating current and 20 mV of the operating output
 let started = (current_error_pct lt 5) and (out_error_mv lt 20)
 print op1.idd_ref_ua idd_ramp_ua op1.out_ref_v out_ramp_v started
+
+* time from the start of the ramp until the supply current first reaches 95 % of its operating
+* value. It is taken from vectors, not meas, so that a loop that never starts prints the whole
+* 600 us window instead of a failed measure.
+let running = (-i(vdd_ramp) * 1e6) ge (0.95 * op1.idd_ref_ua)
+let start_us = 1e6 * minimum(time + (1 - running) * 600u)
+print start_us
 .endc
 .end

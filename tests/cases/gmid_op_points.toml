@@ -1,6 +1,7 @@
 # Bias points of the gm/ID table check against a direct operating point, every one off the grid
-# in L, VSB, VDS and VGS. Regions by gm/ID at tt: weak 24 or more, moderate 10 to 16, strong 4
-# or less (1/V). The short lengths sit where the threshold moves with L.
+# in L, VSB, VDS and VGS, and VGS at the middle of a step. Regions by gm/ID at tt: weak 24 or
+# more, moderate 10 to 16, strong 4 or less (1/V). The short lengths sit where the threshold
+# moves with L.
 
 [tolerance]
 id_pct = 1.0
@@ -11,7 +12,7 @@ cgg_pct = 2.0
 device = "nch"
 region = "weak"
 length_um = 0.475
-vgs = 0.555
+vgs = 0.55
 vds = 0.55
 vsb = 0.05
 
@@ -19,7 +20,7 @@ vsb = 0.05
 device = "nch"
 region = "weak"
 length_um = 1.125
-vgs = 0.545
+vgs = 0.55
 vds = 1.25
 vsb = 0.25
 
@@ -27,7 +28,7 @@ vsb = 0.25
 device = "nch"
 region = "moderate"
 length_um = 0.625
-vgs = 0.715
+vgs = 0.73
 vds = 0.55
 vsb = 0.05
 
@@ -35,7 +36,7 @@ vsb = 0.05
 device = "nch"
 region = "moderate"
 length_um = 7.5
-vgs = 0.845
+vgs = 0.85
 vds = 1.65
 vsb = 0.75
 
@@ -43,7 +44,7 @@ vsb = 0.75
 device = "nch"
 region = "moderate"
 length_um = 0.775
-vgs = 1.105
+vgs = 1.09
 vds = 1.05
 vsb = 1.45
 
@@ -51,7 +52,7 @@ vsb = 1.45
 device = "nch"
 region = "strong"
 length_um = 7.5
-vgs = 1.505
+vgs = 1.51
 vds = 2.45
 vsb = 1.25
 
@@ -59,7 +60,7 @@ vsb = 1.25
 device = "pch"
 region = "weak"
 length_um = 7.5
-vgs = 0.785
+vgs = 0.79
 vds = 1.65
 vsb = 0.75
 
@@ -67,7 +68,7 @@ vsb = 0.75
 device = "pch"
 region = "weak"
 length_um = 0.425
-vgs = 0.605
+vgs = 0.61
 vds = 1.05
 vsb = 0.35
 
@@ -75,7 +76,7 @@ vsb = 0.35
 device = "pch"
 region = "weak"
 length_um = 0.475
-vgs = 1.065
+vgs = 1.07
 vds = 2.05
 vsb = 1.45
 
@@ -83,7 +84,7 @@ vsb = 1.45
 device = "pch"
 region = "moderate"
 length_um = 1.125
-vgs = 0.815
+vgs = 0.81
 vds = 1.25
 vsb = 0.25
 
@@ -91,7 +92,7 @@ vsb = 0.25
 device = "pch"
 region = "strong"
 length_um = 1.125
-vgs = 1.655
+vgs = 1.65
 vds = 2.05
 vsb = 1.25
 
@@ -99,7 +100,7 @@ vsb = 1.25
 device = "pch"
 region = "strong"
 length_um = 0.575
-vgs = 1.505
+vgs = 1.51
 vds = 1.55
 vsb = 0.65
 
@@ -107,6 +108,6 @@ vsb = 0.65
 device = "nch"
 region = "strong"
 length_um = 15.0
-vgs = 1.255
+vgs = 1.25
 vds = 1.25
 vsb = 0.05

@@ -12,7 +12,7 @@ kit's models and never committed.
 | L | 0.45 (nmos) or 0.4 and 0.45 (pmos), then 0.5, 0.55, 0.6, 0.65, 0.7, 0.85, 1, 1.25, 1.5, 2, 3, 5, 10, 20 um |
 | VSB | 0 to 1.5 V in 0.1 V steps |
 | VDS | 0 to 3.3 V in 0.1 V steps |
-| VGS | 0 to 3.3 V in 10 mV steps |
+| VGS | 0 to 3.3 V in 20 mV steps |
 
 Every table is taken at W = 10 um, one finger and 27 C. The pmos is stored in magnitudes, so both
 devices read alike. A run holds one instance per length and device, sweeps VGS inside VDS with a
@@ -63,15 +63,19 @@ gm/ID against ID/W, fT and intrinsic gain for five lengths.
 at thirteen bias points of both devices in all three regions, every one off the grid in every
 axis (`tests/cases/gmid_op_points.toml`). At tt it first holds each point's gm/ID to the band of
 its region label (weak 24 /V or more, moderate 10 to 16, strong 4 or less). All thirteen lie
-inside, the nearest to an edge being the nch moderate points at L 0.625 um (15.87 /V) and
-0.775 um (10.14 /V). The limits are 1 % for ID and gm and 2 % for
-Cgg. The worst errors of the run `make gmid-check` on the tables of `make -j5 tables`:
+inside, the nearest to an edge being the pch strong point at L 1.125 um (3.75 /V) and the pch
+moderate point at L 1.125 um (15.40 /V). The limits are 1 % for ID and gm and 2 % for
+Cgg. The worst errors at 27 C of the run `make gmid-check` on the tables that `make -j8`
+built:
 
 | corner | worst error | where |
 |---|---|---|
-| tt | +0.27 % | nch ID, L 0.775 um, VGS 1.105 V, VDS 1.05 V, VSB 1.45 V |
-| ss | +0.33 % | nch ID, the same point |
-| ff | +0.26 % | pch ID, L 7.5 um, VGS 0.785 V, VDS 1.65 V, VSB 0.75 V |
+| tt | -0.49 % | pch GM, L 0.475 um, VGS 1.07 V, VDS 2.05 V, VSB 1.45 V |
+| ss | -0.61 % | pch GM, L 1.125 um, VGS 0.81 V, VDS 1.25 V, VSB 0.25 V |
+| ff | -0.61 % | nch GM, L 0.475 um, VGS 0.55 V, VDS 0.55 V, VSB 0.05 V |
+
+The tables at 0 and 60 C do no worse than -0.86 % (pch GM at ss and 0 C). The points sit at
+the middle of a VGS step, where the interpolation is furthest from the grid.
 
 Two tests compare the noise densities and capacitances with other analyses at one point
 (tt, L = 1 um, VGS 1.0 V, VDS 1.6 V, VSB 0.5 V). STH + SFL agrees with an ngspice `.noise` run
@@ -83,8 +87,11 @@ curvature error, which falls to +0.11 % with a 1 mV step.
 
 ## Cost
 
-`make -j5 tables` takes 2 min 36 s on 8 cores and writes 272 MB per corner. The check takes
-about 1 s a corner.
+We moved VGS from 10 to 20 mV steps to halve each table run and what each fault of the sign-off
+run copies. `make -j5 tables` took 2 min 36 s on 8 cores on the 10 mV grid. On the 20 mV grid a table takes
+145.6 MB. Built alone, the tt table at 27 C takes 1 min 45 s, and `make -j8` built the nine
+tables that the sizing reads in about 5 minutes on 8 cores shared with other work. The check
+takes about 5 s a table.
 
 ## Known weaknesses
 

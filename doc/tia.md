@@ -68,8 +68,9 @@ first chip only in its name and Rf) gives both noise rows out of reach, with 0.7
 case is then 56.7 uA.
 
 The model carries wiring allowances of 0.2 pF on vin, 50 fF on first_b and on the node between
-Rz and Cc, and 0.3 pF on out until the block is laid out. Its phase margin reads 6.5 to 8 deg
-above the loop bench, with the allowances or without them, so the phase margin targets carry
+Rz and Cc, and 0.3 pF on out until the block is laid out. Its Pt-black phase margin reads 7.1 to
+8.2 deg above the loop bench on rf100k and 8.7 to 9.3 deg on rf47k, with the allowances hung on
+the schematic (`make sizing` against `make points`). The phase margin targets carry
 8.5 deg more than their cushion. Cf stays at 0.25 pF or more to cancel the input pole with the
 Pt-black load.
 
@@ -85,9 +86,9 @@ read up to 0.621 pA/rtHz at 20 vertices, because Rf alone gives 0.451 there and 
 share had grown to 0.41 to 0.43.
 
 With the ends of the range in the sizing, the optimiser moved three things. The mirror runs at
-gm/ID 3.3 and the second stage at gm/ID 14.5 (from 16.5), which lifts first_b and lowers the
-mirror's vdsat, and the mirror's margin is 105 mV or more in prediction and 108.5 mV in the
-crossings run. The input pair grew from 285 to 460 um a side at gm/ID 23, which lowers its
+gm/ID 3.3 and the second stage at gm/ID 14.3 (from 16.5), which lifts first_b and lowers the
+mirror's vdsat, and the mirror's margin is 104.9 mV or more in prediction and 108.1 mV in the
+crossings run. The input pair grew from 285 to 462 um a side at gm/ID 23, which lowers its
 thermal and flicker noise enough for the gold noise to stay at 0.585 pA/rtHz at the worst
 vertex. The supply current stays at 56.7 uA at the worst allowed case.
 
@@ -95,21 +96,21 @@ The wider pair has a cost. Its n-well sits at vdd, and vdd reaches vin through t
 gate-to-well capacitance, which grew with the pair's area. The Pt-black PSRR falls from 51.4 dB
 to 47.6 dB, under its stretch row of 50 dB. SLSQP finds no point that holds it with every other
 row, and with the supply pinned at its target the best it finds is 48.1 dB in prediction. The
-gold PSRR (54.1 dB) and every row that gates are met. Tying the pair's well to its tail would
+gold PSRR (54.0 dB) and every row that gates are met. Tying the pair's well to its tail would
 remove that path, but it changes the plan's layout of `tia_pair`, so it waits for review.
 
 The sizing chose (from `make sizing` and `make sizing CHIP=rf47k`):
 
 | part | rf100k | rf47k |
 |---|---|---|
-| input pair, a side | 460 um, L 1 um, two units of 10 fingers | 285 um, L 1 um, two units of 6 fingers |
-| mirror | 10.8 um, L 20 um | 16.7 um, L 20 um |
-| tail, load | 62.3 um and 58.5 um, L 2 um | 77.1 um and 43.1 um, L 2 um |
-| second stage | 17.4 um, L 0.575 um | 25.8 um, L 0.585 um |
-| Cc, Rz, Cf | 1.19 pF, 29.8 kOhm, 0.25 pF | 1.77 pF, 16.3 kOhm, 0.38 pF |
-| bias | 1.83 uA, Rbias of 3 segments | 1.94 uA, Rbias of 6 segments |
+| input pair, a side | 462 um, L 1 um, two units of 10 fingers | 285 um, L 1 um, two units of 6 fingers |
+| mirror | 10.7 um, L 20 um | 13.1 um, L 20 um |
+| tail, load | 62.2 um and 58.6 um, L 2 um | 76.0 um and 44.3 um, L 2 um |
+| second stage | 16.4 um, L 0.565 um | 14.2 um, L 0.61 um |
+| Cc, Rz, Cf | 1.19 pF, 29.7 kOhm, 0.25 pF | 2.51 pF, 16.8 kOhm, 0.26 pF |
+| bias | 1.83 uA, Rbias of 3 segments | 1.95 uA, Rbias of 6 segments |
 | supply at res_bcs, 60 C, 3.6 V | 56.7 uA | 56.7 uA |
-| area in prediction | 8948 um2 | 8525 um2 |
+| area in prediction | 8948 um2 | 8952 um2 |
 
 The mirror runs at L = 20 um because its input-referred flicker noise falls only as 1/L.
 
@@ -122,24 +123,121 @@ margin is least.
 
 | figure | limit | rf100k tt | rf100k ss_rbcs | rf100k ff_rwcs | rf100k ff_rbcs | rf47k ss_rbcs |
 |---|---|---|---|---|---|---|
-| Zt error, Pt-black / gold (%) | 2 | 0.015 / 0.056 | 0.011 / 0.045 | 0.019 / 0.068 | 0.008 / 0.042 | 0.003 / 0.020 |
-| bandwidth, Pt-black / gold (MHz) | 1 | 5.44 / 1.50 | 6.20 / 1.79 | 4.82 / 1.28 | 6.23 / 1.82 | 7.95 / 2.60 |
-| phase margin, Pt-black / gold (deg) | 55 | 82.1 / 97.8 | 79.5 / 97.7 | 84.4 / 97.6 | 79.9 / 98.1 | 74.0 / 90.0 |
-| input noise, Pt-black / gold (pA/rtHz) | 0.6 | 0.469 / 0.532 | 0.493 / 0.552 | 0.448 / 0.516 | 0.488 / 0.543 | 0.767 / 0.814 |
-| supply (uA) | 60 | 45.1 | 51.0 | 40.5 | 50.8 | 51.0 |
-| PSRR, Pt-black / gold (dB) | 50, stretch | 47.8 / 54.2 | 47.8 / 54.2 | 47.7 / 54.2 | 47.7 / 54.1 | 51.4 / 57.6 |
-| drive, fundamental error (%) | 2, ours | 0.046 | 0.005 | 0.147 | 0.013 | 0.12 |
+| Zt error, Pt-black / gold (%) | 2 | 0.015 / 0.056 | 0.011 / 0.045 | 0.019 / 0.068 | 0.008 / 0.042 | 0.00006 / 0.034 |
+| bandwidth, Pt-black / gold (MHz) | 1 | 5.46 / 1.50 | 6.22 / 1.79 | 4.84 / 1.29 | 6.24 / 1.83 | 7.91 / 1.93 |
+| phase margin, Pt-black / gold (deg) | 55 | 81.6 / 97.6 | 79.0 / 97.4 | 83.9 / 97.4 | 79.4 / 97.9 | 73.1 / 90.4 |
+| input noise, Pt-black / gold (pA/rtHz) | 0.6 | 0.468 / 0.532 | 0.493 / 0.552 | 0.448 / 0.516 | 0.488 / 0.543 | 0.767 / 0.814 |
+| supply (uA) | 60 | 45.1 | 50.9 | 40.5 | 50.8 | 50.9 |
+| PSRR, Pt-black / gold (dB) | 50, stretch | 47.7 / 54.1 | 47.7 / 54.1 | 47.7 / 54.1 | 47.6 / 54.0 | 51.4 / 57.5 |
+| drive, fundamental error (%) | 2, ours | 0.045 | 0.004 | 0.149 | 0.013 | 0.11 |
 
 The 47 kOhm chip meets every row at the other three corners too, but noise, which reads 0.683
 to 0.814 pA/rtHz against its floor of 0.567 to 0.626 and is out of reach.
 
 The offset rows hold both ends of the mean plus and minus three sigma within 5 mV. Over 40
-mismatch samples at tt, the same run gives -1.65 to 0.41 mV (Pt-black) and -1.85 to 0.54 mV
-(gold) for the 100 kOhm chip, and -1.80 to 0.60 mV and -2.16 to 0.76 mV for the 47 kOhm chip.
+mismatch samples at tt, the same run gives -1.65 to 0.41 mV (Pt-black) and -1.85 to 0.53 mV
+(gold) for the 100 kOhm chip, and -1.84 to 0.58 mV and -2.19 to 0.73 mV for the 47 kOhm chip.
 The lower end is the one that binds. The systematic offset is negative because the mirror's
 diode sits above first_b, which is held at the second stage's VGS, so side b's pair device gets
 more drain voltage and its mirror device less, and the current left over on first_b must be
 taken back through vin.
+
+`make mc400` runs the offset bench over 400 samples at tt and writes `doc/offset.md` with a
+histogram. On rf100k the sigma is 0.39 mV (Pt-black) and 0.41 mV (gold) around a mean of -0.68
+and -0.67 mV, so both ends stay within -1.90 to 0.56 mV. The run took 88 s on 4 workers.
+
+### Planted faults
+
+The sign-off run plants five faults in a copy of the project and must see the named row fail
+with each. The circuit faults change the drawn sizes after the optimiser has run, in
+`mictra/sizes.py`, so the netlist follows and the layout will. Their build redraws the sizes
+from the stored end point `build/<chip>/optimum.json` and needs no optimisation, which takes
+about 20 s.
+
+| fault | patch | row | rf100k | rf47k |
+|---|---|---|---|---|
+| start-up device tied off | `startup-tied-off.patch` | startup | caught, 0 at ss_rbcs, 0 C, 3.0 V | missed, the loop starts at all 16 points |
+| the same | the same | start_time | caught, 577 us at ss_rbcs, 0 C, 3.0 V | caught, 512 us at ss_rbcs, 0 C, 3.0 V |
+| Cc at a quarter | `miller-quarter.patch` | pm_pt | caught, 33.6 deg at ss_rbcs | caught, 32.1 deg at ss_rbcs |
+| pair width at a quarter | `pair-quarter.patch` | noise_au | caught, 0.704 pA/rtHz at ss_rbcs | missed, the clean chip already misses (0.814) and the fault reads 1.131 |
+| the same | the same | offset_au | missed, -2.77 to 1.36 mV | missed, -3.52 to 1.80 mV |
+
+The figures come from `signoff run signoff/tia.toml -D chip=<chip>` (each fault's run is under
+`build/signoff/tia-<chip>/faults/`). The offsets are the ends of mean plus and minus three sigma
+over the row's 40 samples at tt with the gold load.
+
+The quarter-width pair stays within the offset rows on rf100k, because its gold sigma over the
+40 samples rises only from 0.40 to 0.69 mV (the mirror's share does not change) and the mean
+stays near -0.7 mV. We don't make the design worse so that the offset rows could catch it, and
+the noise row catches the same patch on rf100k. The bias loop of rf47k still reaches its operating point without the start-up device, only late
+(512 us at worst), so the start-up row can't tell a tied-off start-up device on that chip. The
+row `start_time` can, and a fifth fault (`startup-tied-off-time`) plants the same patch against
+it. The four misses stand in `signoff/pending`.
+
+The five faults of one chip take about 100 s on 8 cores. Limited to two cores (`taskset -c 0,1
+signoff run signoff/tia.toml --only faults -j 2`), those of rf100k took 420 s.
+
+### The amplifier's share of rf47k's noise
+
+Rf alone gives rf47k 0.626 pA/rtHz at ss_rbcs, so its noise rows are out of reach whatever the
+amplifier does, and the sizing minimises their excess. At 10 kHz the op-amp's voltage noise
+(14.9 nV/rtHz) reaches the input through the admittance of Rf and the electrode, 29.7 uS with
+the Pt-black load and 35.0 uS with gold at ss_rbcs. The input capacitance adds only 47 nS there.
+The pair gives 9.7 nV/rtHz of thermal and 10.1 nV/rtHz of flicker noise, and the mirror 3.8 and
+3.4 nV/rtHz. What holds the pair's area is the Pt-black PSRR row, because the pair's n-well at
+vdd reaches vin through the gate-to-well capacitance. With the PSRR rows left out of the sizing
+(for this study only) the pair grows from 285 to 554 um a side.
+
+We made three attempts to lower the amplifier's share, each a change to `mictra/tia.py` sized
+with `mictra optimise` and `mictra size` and simulated with `signoff sim signoff/tia.toml noise
+ac loop supply psrr offset --corner tt,ss_rbcs,ff_rwcs --schematic`. The noise figures are at
+ss_rbcs.
+
+| attempt | what we tried | predicted, Pt-black / gold (pA/rtHz) | simulated, Pt-black / gold (pA/rtHz) | what else moved |
+|---|---|---|---|---|
+| the sizing | SLSQP from the fixed start, pair L from 1 um | 0.766 / 0.814 | 0.767 / 0.814 | |
+| 1, shorter pair | pair L from 0.5 um | 0.750 / 0.792 | 0.751 / 0.794 | PSRR 47.3 dB against 52.2 predicted, offset -5.49 mV at ff_rwcs |
+| 1b, the same, milder | pair L from 0.7 um | 0.753 / 0.797 | 0.754 / 0.798 | PSRR 49.94 dB at ss_rbcs |
+| 2, global search | differential evolution over the whole box (seed 20240611, 40 generations), then SLSQP | 0.766 / 0.814 | 0.767 / 0.814 | the same point, in 972 s |
+| 3, less bias current | bias branch at 1 uA, Rbias of 12 segments | 0.764 / 0.810 | 0.765 / 0.812 | rf100k then gives up its noise rows and stops |
+
+We keep the sizing. The global search finds the same point, so SLSQP is not caught in a local
+minimum. The shorter pair gains 0.02 pA/rtHz but breaks the PSRR stretch row and the offset
+row on the schematic, which the model does not foresee. With the pair's well on a quiet supply
+the PSRR of that sizing reads above 80 dB, so the well is the path. We read the model's miss as
+the tail's common-mode swing turned differential by the two halves' different drain voltages,
+which the model holds at one point. Half the bias current holds every row of rf47k but gains
+only 0.002 pA/rtHz, and on rf100k it makes the sizing give up the noise rows in place of the
+Pt-black PSRR row, so `mictra size specs/rf100k.toml` stops. The best figures stay 0.767 and
+0.814 pA/rtHz. The pair's well tied to its tail, which waits for review, and a PSRR model with
+each half of the pair at its own drain voltage are the next steps.
+
+### Variants of one size
+
+A random draw at review scaled one sized quantity of rf100k at a time and left four variants
+that no binding row told from the clean design. `make draws` builds those four again from the
+current sizing and runs every bench at the four corners on each (465 s on 4 cores).
+
+| variant | what moves | verdict |
+|---|---|---|
+| start_sense L at a quarter (0.25 um) | start at 361 us at ss_rbcs, 0 C, 3.0 V, against 84 us | was blind, caught by `start_time` |
+| start_sense L at twice | nothing beyond 0.1 % | benign |
+| pair W at twice | Pt-black phase margin 63.0 deg, PSRR 41.9 / 48.6 dB | benign, seen by the benches |
+| pair W at four times | Pt-black phase margin 44.5 deg at ss_rbcs | caught by `pm_pt` |
+
+The short sense device's threshold is about 0.3 V lower, so it pulls the kick off once nbias
+passes about 0.25 V, before the loop can hold itself. At 0 C the loop then creeps up on
+sub-threshold currents. It still reaches its operating point, so the start-up row alone passed,
+and its quarter-length device lies under the kit's least length, which only the layout's DRC
+would see. The start-up bench now prints the time until the supply current first reaches 95 %
+of its operating value, and the row `start_time` of our own holds it to the 100 us ramp. A
+working kick has the loop running at 2.4 to 2.7 V of supply, before the ramp ends. The
+operating-point bench also prints the kick's current in operation, held by `kick_off` to 1 % of
+the unit branch, because a kick left conducting moves every mirror.
+
+The wider pair raises the gate capacitance on vin, which takes phase margin, and its n-well at
+vdd couples the supply into first_b, which takes PSRR. Each doubling of the width costs about 6
+dB of PSRR and 16 to 19 deg of Pt-black margin, and the benches see both.
 
 ### Over the operating range
 
@@ -151,18 +249,18 @@ of each row:
 
 | row | limit | rf100k | vertex | rf47k | vertex |
 |---|---|---|---|---|---|
-| Zt error, gold (%) | 2 | 0.083 | ss, rwcs, cwcs, 60 C, 3.0 V | 0.045 | ss, rwcs, cwcs, 0 C, 3.0 V |
-| bandwidth, gold (MHz) | 1 | 1.098 | ss, rwcs, cwcs, 60 C, 3.0 V | 1.627 | ss, rwcs, cwcs, 60 C, 3.0 V |
-| phase margin, Pt-black (deg) | 55 | 72.7 | ff, rbcs, cbcs, 60 C, 3.0 V | 68.1 | ff, rbcs, cbcs, 60 C, 3.0 V |
-| input noise, gold (pA/rtHz) | 0.6 | 0.586 | ss, rbcs, 60 C, 3.0 V | 0.861, out of reach | ss, rbcs, 60 C, 3.0 V |
-| supply (uA) | 60 | 56.5 | sf, rbcs, 60 C, 3.6 V | 56.5 | sf, rbcs, 60 C, 3.6 V |
+| Zt error, gold (%) | 2 | 0.083 | ss, rwcs, cwcs, 60 C, 3.0 V | 0.070 | ss, rwcs, cwcs, 0 C, 3.0 V |
+| bandwidth, gold (MHz) | 1 | 1.099 | ss, rwcs, cwcs, 60 C, 3.0 V | 1.193 | ss, rwcs, cwcs, 60 C, 3.0 V |
+| phase margin, Pt-black (deg) | 55 | 72.1 | ff, rbcs, cbcs, 60 C, 3.0 V | 67.7 | sf, rbcs, cbcs, 60 C, 3.0 V |
+| input noise, gold (pA/rtHz) | 0.6 | 0.585 | ss, rbcs, 60 C, 3.0 V | 0.861, out of reach | ss, rbcs, 60 C, 3.0 V |
+| supply (uA) | 60 | 56.4 | sf, rbcs, 60 C, 3.6 V | 56.5 | sf, rbcs, 60 C, 3.6 V |
 | start-up | 1, ours | 1 at all 80 | | 1 at all 80 | |
-| saturation margin (mV) | 50, ours | 108.5 (mirror_b) | ff, rbcs, 60 C, 3.6 V | 108.8 (mirror_b) | ff, rbcs, 60 C, 3.6 V |
+| saturation margin (mV) | 50, ours | 108.1 (mirror_b) | ff, rbcs, 60 C, 3.6 V | 108.1 (mirror_b) | ff, rbcs, 60 C, 3.6 V |
 
 The Pt-black figures are never the worst of Zt error, bandwidth and noise, and the gold phase
-margin is 86 deg or more. The cap corner moves the noise by less than 0.01 % and the supply and operating point not at all.
-The systematic offset of rf100k runs from -0.98 mV (ff, rbcs, 60 C, 3.6 V) to -0.52 mV (ss,
-rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 3.1 minutes on 4 workers.
+margin is 87.7 deg or more. The cap corner moves the noise by less than 0.01 % and the supply and operating point not at all.
+The systematic offset of rf100k runs from -0.99 mV (ff, rbcs, 60 C, 3.6 V) to -0.52 mV (ss,
+rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 1.5 minutes on 8 workers.
 
 The vertices that bind stay in CI. The sign-off configuration has a corner of our own, ff_rbcs,
 and rows of our own: `sat_margin` (at least 50 mV from the operating-point bench
@@ -173,24 +271,24 @@ start-up, each at 0 and 60 C and 3.0 and 3.6 V at every corner.
 
 `make points` runs the benches at points that the corners don't cover, listed in
 `benches/tia/points.toml`. With the wiring allowances hung on the schematic as capacitors, the
-Pt-black phase margin of rf100k is 69.7 deg or more at the three corners, and 63.9 deg or more
-with the cmim at cap_bcs. For rf47k the figures are 63.4 and 58.4 deg. That is 6 to 9 deg less
+Pt-black phase margin of rf100k is 69.2 deg or more at the three corners, and 63.4 deg or more
+with the cmim at cap_bcs. For rf47k the figures are 63.2 and 58.4 deg. That is 7 to 8.5 deg less
 than with the first sizing (76.0 and 70.5 deg for rf100k, 71.4 and 66.9 deg for rf47k). On rf47k
 the sizing's phase-margin target at cap_bcs, res_bcs, 60 C and 3.0 V binds, and on rf100k the
 gold bandwidth at cap_wcs, res_wcs, 60 C and 3.0 V does.
 
 | run | rf100k Pt-black / gold | rf47k Pt-black / gold |
 |---|---|---|
-| phase margin with allowances, tt (deg) | 72.3 / 96.4 | 65.7 / 88.7 |
-| the same, ss_rbcs | 69.7 / 96.1 | 63.4 / 87.7 |
-| the same, ff_rwcs | 74.6 / 96.5 | 67.9 / 89.5 |
-| with allowances and cap_bcs, tt | 66.5 / 94.0 | 60.7 / 86.1 |
-| the same, ss_rbcs | 63.9 / 93.3 | 58.4 / 84.9 |
-| the same, ff_rwcs | 68.9 / 94.4 | 62.9 / 87.0 |
-| cap_bcs without allowances, tt | 76.5 / 95.5 | 71.6 / 88.3 |
-| the same, ss_rbcs | 73.9 / 95.1 | 69.2 / 87.4 |
-| the same, ff_rwcs | 78.9 / 95.6 | 73.7 / 89.0 |
-| bandwidth at mos_ss, res_wcs, cap_wcs, 60 C, 3.0 V (MHz) | 4.19 / 1.098 | 5.52 / 1.627 |
+| phase margin with allowances, tt (deg) | 71.8 / 96.2 | 65.8 / 89.5 |
+| the same, ss_rbcs | 69.2 / 95.8 | 63.2 / 88.7 |
+| the same, ff_rwcs | 74.2 / 96.3 | 68.2 / 90.0 |
+| with allowances and cap_bcs, tt | 66.1 / 93.8 | 61.0 / 87.5 |
+| the same, ss_rbcs | 63.4 / 93.1 | 58.4 / 86.5 |
+| the same, ff_rwcs | 68.5 / 94.2 | 63.4 / 88.2 |
+| cap_bcs without allowances, tt | 76.0 / 95.3 | 71.2 / 89.2 |
+| the same, ss_rbcs | 73.4 / 94.9 | 68.6 / 88.4 |
+| the same, ff_rwcs | 78.4 / 95.5 | 73.6 / 89.7 |
+| bandwidth at mos_ss, res_wcs, cap_wcs, 60 C, 3.0 V (MHz) | 4.20 / 1.099 | 5.43 / 1.193 |
 
 `make points` also runs the loop bench at tt without allowances, and a test holds that run to
 the phase margins of `signoff sim` at tt within 0.01 deg.
@@ -203,35 +301,39 @@ dB, phase margin as a difference under 11 deg, and the mirror's saturation margi
 difference under 50 mV. The Zt error is close to 100 / T for a loop gain T at 10 kHz, so its
 ratio is the ratio of the loop gains it implies. The systematic offset must have the simulated
 mean's sign and lie within a factor of 2 of it. On rf100k all 25 pairs pass, the widest being
-the Pt-black crossover (0.88) and the gold phase margin (5.1 deg):
+the Pt-black systematic offset (a ratio of 1.16) and the gold phase margin (5.2 deg):
 
 | figure | predicted | simulated or drawn |
 |---|---|---|
-| systematic offset, Pt-black / gold (mV) | -0.72 / -0.73 | -0.62 / -0.66 |
+| systematic offset, Pt-black / gold (mV) | -0.72 / -0.74 | -0.62 / -0.66 |
 | supply at ss_rbcs, 60 C, 3.6 V (uA) | 56.7 | 56.3 |
 | gold noise at ss_rbcs, 60 C, 3.6 V (pA/rtHz) | 0.580 | 0.580 |
-| mirror margin at ff_rbcs, 60 C, 3.6 V (mV) | 105.0 | 108.5 |
-| `tia_pair` area (um2) | 2392 | 2230 |
+| mirror margin at ff_rbcs, 60 C, 3.6 V (mV) | 104.9 | 108.1 |
+| `tia_pair` area (um2) | 2403 | 2238 |
 | `tia_rnet` area (um2) | 1886 | 1790 |
 
 ## Known weaknesses
 
-- The Pt-black PSRR of rf100k (47.7 to 47.8 dB) misses its stretch row of 50 dB. The pair's
+- The Pt-black PSRR of rf100k (47.6 to 47.7 dB) misses its stretch row of 50 dB. The pair's
   n-well sits at vdd, and the pair that the noise at 60 C needs is wide. Tying the well to the
   tail would change the plan's `tia_pair` and waits for review.
-- The phase-margin model reads 6.5 to 8 deg above the loop bench. The sizing's margin covers it,
-  and with the wiring allowances and cap_bcs the least Pt-black margin is 58.4 deg (rf47k,
-  ss_rbcs), so the layout has little room beyond its allowances.
-- The model reads the gold bandwidth at cap_wcs about 2 % above the ac bench (1.125 against 1.098
+- The phase-margin model reads above the loop bench, on rf47k by more than the targets carry. The
+  sizing's whole margin covers it, and with the wiring allowances and cap_bcs the least Pt-black
+  margin is 58.4 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances.
+- The model reads the gold bandwidth at cap_wcs about 2 % above the ac bench (1.126 against 1.099
   MHz at mos_ss, res_wcs, 60 C, 3.0 V on rf100k), which its 12 % target covers.
 - The sizing holds the bandwidth at cap_wcs and the phase margin at cap_bcs at one point of the
   range each, chosen from the crossings run, because their sweeps cost more than the rest. The
   crossings run checks every vertex, outside CI.
 - The sizing reads tables of mos tt, ss and ff. The mixed corners sf and fs are simulated by the
-  crossings run only (the supply peaks at mos_sf, 0.2 uA above mos_ss).
+  crossings run only (the supply peaks at mos_sf, 0.1 uA above mos_ss, and the least Pt-black
+  phase margin of rf47k lies at mos_sf too).
 - The search for a row that blocks takes one kind of row at a time. Where two kinds block
   together, or where the search's end point misses the row that really blocks, the tool stops
   and names the row, and a chip team must read the trade-off themselves.
+- The PSRR and offset models hold both halves of the pair at one operating point. For a pair
+  shorter than 1 um they read 5 dB and 1.4 mV better than the schematic, so the pair's length
+  stays at 1 um or more.
 - The whole block is not laid out yet, so no row is held after extraction, and the wiring
   allowances are estimates.
 - An open or dry electrode is not a load of the specification, and no bench runs it.
