@@ -31,7 +31,7 @@ def test_the_committed_limits_hold_the_crossing_rows_only():
     assert set(limits) == {
         "ac.zt_error_pt_pct", "ac.zt_error_au_pct", "ac.bw_pt_mhz", "ac.bw_au_mhz", "loop.pm_pt_deg", "loop.pm_au_deg",
         "noise.in_pt_pa", "noise.in_au_pa", "supply.idd_pt_ua", "supply.idd_au_ua", "startup.started",
-        "op.sat_margin_mv"}
+        "startup.start_us", "op.sat_margin_mv", "op.kick_share_pct"}
     assert limits["noise.in_pt_pa"].sources() == "noise_pt, noise_range_pt"
     assert (limits["op.sat_margin_mv"].low, limits["op.sat_margin_mv"].high) == (50, None)
 

@@ -58,10 +58,10 @@ def test_a_missing_or_wordy_quantity_fails(quantity, message):
         draws.scaled(SIZES, quantity, 2.0)
 
 
-def test_a_folder_outside_build_has_no_chip_name(tmp_path):
+def test_a_folder_outside_build_has_no_chip_name():
     assert draws.chip_name(draws.BUILD / "draws" / "rf100k" / "clean") == "draws-rf100k-clean"
     with pytest.raises(DrawsError, match="does not lie under"):
-        draws.chip_name(tmp_path)
+        draws.chip_name(draws.REPO / "doc")
 
 
 # worst figures

@@ -255,17 +255,20 @@ of each row:
 | input noise, gold (pA/rtHz) | 0.6 | 0.585 | ss, rbcs, 60 C, 3.0 V | 0.861, out of reach | ss, rbcs, 60 C, 3.0 V |
 | supply (uA) | 60 | 56.4 | sf, rbcs, 60 C, 3.6 V | 56.5 | sf, rbcs, 60 C, 3.6 V |
 | start-up | 1, ours | 1 at all 80 | | 1 at all 80 | |
+| start time (us) | 100, ours | 84.5 | ss, rbcs, cwcs, 0 C, 3.0 V | 85.8 | ss, rbcs, cbcs, 0 C, 3.0 V |
+| kick current (% of the unit branch) | 1, ours | 6e-13 | ff, rwcs, cbcs, 60 C, 3.6 V | 5e-13 | ff, rwcs, cbcs, 60 C, 3.6 V |
 | saturation margin (mV) | 50, ours | 108.1 (mirror_b) | ff, rbcs, 60 C, 3.6 V | 108.1 (mirror_b) | ff, rbcs, 60 C, 3.6 V |
 
 The Pt-black figures are never the worst of Zt error, bandwidth and noise, and the gold phase
 margin is 87.7 deg or more. The cap corner moves the noise by less than 0.01 % and the supply and operating point not at all.
 The systematic offset of rf100k runs from -0.99 mV (ff, rbcs, 60 C, 3.6 V) to -0.52 mV (ss,
-rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 1.5 minutes on 8 workers.
+rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 1.4 minutes on 8 workers.
 
 The vertices that bind stay in CI. The sign-off configuration has a corner of our own, ff_rbcs,
 and rows of our own: `sat_margin` (at least 50 mV from the operating-point bench
 `benches/tia/op.spice`), the noise rows again as `noise_range_pt` and `noise_range_au`, and
-start-up, each at 0 and 60 C and 3.0 and 3.6 V at every corner.
+start-up with its start time and the kick's current in operation, each at 0 and 60 C and 3.0 and
+3.6 V at every corner.
 
 ### Points of our own and the comparison
 
