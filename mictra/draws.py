@@ -17,7 +17,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from mictra import compare, netlist, read_toml, record
+from mictra import compare, crossings, netlist, read_toml, record
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
@@ -52,18 +52,10 @@ class Row:
     samples: int = 0
     stretch: bool = False
 
-    @property
-    def bench(self):
-        return self.figure.partition(".")[0]
-
-    @property
-    def quantity(self):
-        return self.figure.partition(".")[2]
-
-    def margin(self, value):
-        """How far inside the limits a value lies; below 0 it misses."""
-        return min(value - self.low if self.low is not None else math.inf,
-                   self.high - value if self.high is not None else math.inf)
+    # the same figure name and margin as a crossing's limit
+    bench = crossings.Limit.bench
+    quantity = crossings.Limit.name
+    margin = crossings.Limit.margin
 
     def limits(self):
         if self.low is not None and self.high is not None:

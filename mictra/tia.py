@@ -1,12 +1,12 @@
 """Sizing of the TIA: the spec's rows, their floors, the figures over the corners, and the optimiser.
 
-`mictra size` reads a chip's spec file and the tt, ss and ff gm/ID tables at 0, 27 and 60 C, fixes
-the bias branch and the resistor array, and lets scipy choose the op-amp's currents, inversion
-levels, lengths, Cc, Cf and Rz so that the supply current at the worst allowed case is least while
-every row holds with a margin at the three binding corners, and the noise, bandwidth, supply and
-saturation margins also hold at the ends of the operating range. The sizes are then rounded to the
-drawing grid, every figure is predicted again from direct table lookups, and the result is written
-to tia.json.
+`mictra optimise` reads a chip's spec file and the tt, ss and ff gm/ID tables at 0, 27 and 60 C,
+fixes the bias branch and the resistor array, and lets scipy choose the op-amp's currents,
+inversion levels, lengths, Cc, Cf and Rz so that the supply current at the worst allowed case is
+least while every row holds with a margin at the three binding corners, and the noise, bandwidth,
+supply and saturation margins also hold at the ends of the operating range. It stores the end
+point, and `mictra size` (mictra/sizes.py) rounds it to the drawing grid, predicts every figure
+again from direct table lookups and writes tia.json.
 """
 
 import math
