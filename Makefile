@@ -8,6 +8,9 @@ STAMP := $(VENV)/installed
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# OpenBLAS kernels of one CPU family on every machine, so that a spec file sizes to the same bytes
+export OPENBLAS_CORETYPE := Haswell
+
 SIZES := $(BUILD)/tia.json
 CELLS := tia_pair tia_rnet
 GDS := $(CELLS:%=$(BUILD)/%.gds)
@@ -89,9 +92,18 @@ $(NETLISTS) &: $(SIZES) templates/tia.spice.j2 templates/tia_pair.spice.j2 templ
 		mictra/netlist.py mictra/record.py | $(STAMP)
 	$(PYTHON) -m mictra netlist $< --out $(BUILD)
 
-# predicted figures beside the schematic's simulated and the drawn ones
+# predicted figures beside the simulated and the drawn ones
 compare: all | $(STAMP)
 	$(PYTHON) -m mictra compare --sizes $(SIZES) --out $(BUILD)/compare
+
+# both chips, each into its own folder
+.PHONY: compare-chips
+COMPARE_CHIPS := rf100k rf47k
+
+compare-chips: $(COMPARE_CHIPS:%=compare-%)
+
+compare-%: | $(STAMP)
+	$(MAKE) CHIP=$* compare
 
 # benches at points of our own that the TIA notes and the design review quote, both chips
 points: | $(STAMP)
@@ -120,6 +132,15 @@ mc400: netlists | $(STAMP)
 draws: $(SIZES) | $(STAMP)
 	$(PYTHON) -m mictra draws $(SIZES) --out build/draws/$(CHIP)
 
+# the start-up bench on every one-step move of the sizing, outside CI
+.PHONY: steps
+
+STEPS_DOC := doc/steps$(if $(filter rf100k,$(CHIP)),,-$(CHIP)).md
+STEPS_WORKERS ?= 3
+
+steps: $(SIZES) | $(STAMP)
+	$(PYTHON) -m mictra steps --chip $(CHIP) --out build/steps/$(CHIP) --doc $(STEPS_DOC) --workers $(STEPS_WORKERS)
+
 # electrode loads, generated into benches/loads and doc, committed
 .PHONY: loads loads-check
 
@@ -141,7 +162,7 @@ signoff-%: | $(STAMP)
 	$(MAKE) CHIP=$* all
 	signoff run signoff/tia.toml -D chip=$*
 
-test: pytest gmid-check loads-check compare signoff
+test: pytest gmid-check loads-check compare-chips signoff
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 79.0 deg with Pt-black at ss_rbcs (73.1 deg on rf47k), and 72.1 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the bench. The sign-off run's faults check draws Cc at a quarter and sees the Pt-black margin fall to 33.6 deg (rf100k) and 32.1 deg (rf47k) at ss_rbcs.
+     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 79.0 deg with Pt-black at ss_rbcs (73.1 deg on rf47k), and 72.1 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the loop bench with the wiring allowances at tt. The sign-off run's faults check draws Cc at a quarter and sees the Pt-black margin fall to 33.6 deg (rf100k) and 32.1 deg (rf47k) at ss_rbcs.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
@@ -31,7 +31,7 @@ Findings of the first review
      - At ss_rbcs with the gold load the pair gives 14.9 nV/rtHz at 10 kHz and a 40/10 um NMOS mirror 8 nV. That is 16.9 nV in all against a 16.2 nV allowance, so the input noise is 0.612 pA/rtHz.
      - medium
      - Noise is budgeted device by device from the tables' thermal and flicker densities (pair 13 nV, mirror 4 nV or less). The mirror runs in strong inversion with long L, or with rppd source degeneration.
-     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.552 pA/rtHz with the gold load at ss_rbcs, and 0.585 at mos_ss, res_bcs, 60 C and 3.0 V, the worst vertex of the operating range. ``make compare`` holds the predicted noise to the bench at tt and at ss_rbcs, 60 C, 3.6 V.
+     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.552 pA/rtHz with the gold load at ss_rbcs, and 0.585 at mos_ss, res_bcs, 60 C and 3.0 V, the worst vertex of the operating range. ``make compare`` holds the predicted noise to the bench at tt and at ss_rbcs, 60 C, 3.0 V.
    * - 4
      - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
      - medium
@@ -372,3 +372,46 @@ corners. Its findings are numbered on from the tables above.
      - low
      - Each fault's build names the chip (``make netlists CHIP=$chip``).
      - The rf47k sign-off run in ``make test``. It showed that rf47k's loop starts without the start-up device, which is a listed miss.
+
+Repairs after a second review of what had landed
+------------------------------------------------
+
+A review ran ``.ci/run`` on a clean clone with an empty HOME, which failed on the 47 kOhm chip,
+sized spec files the project had never seen, and probed the project's own checks. The findings
+that touch the design are below. The comparison's repairs (a failed run, a garbled sample log)
+are tools and their tests, and only the one that hid a wrong prediction is listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Two builds of rf47k from one commit drew the second stage at 14.21 and 14.215 um. SLSQP's steps sum a Jacobian of several hundred constraints, which OpenBLAS splits among its threads, so the end point depended on the thread count (and on the CPU's kernels: Sandybridge and Prescott kernels gave two more end points).
+     - high
+     - The optimiser and the size step hold OpenBLAS to one thread, and ``make`` sets ``OPENBLAS_CORETYPE=Haswell``.
+     - A pytest test sizes rf47k in two processes, one under ``OPENBLAS_NUM_THREADS=1``, and compares the bytes of ``optimum.json`` and ``tia.json``.
+   * - 32
+     - With the 14.21 um second stage the start-up bench stopped at ff_rbcs, 0 C, 3.0 V (timestep too small at vin_ref), both start-up rows had no value, and the rf47k sign-off run failed. The node belongs to the bench's reference copy, whose supply stood at its full value at t = 0 of a ``uic`` transient with every node at 0 V. The bench, not the circuit.
+     - high
+     - The reference copy has sources of its own, set to 0 before the transient.
+     - A pytest test runs the bench on the 14.21 um netlist (kept as a case) at that point. ``make steps`` moves every sized quantity by one grid step each way on both chips: 0 runs without a value of 1152, against 2 of 576 on rf47k under the old bench.
+   * - 33
+     - A spec file with 82 kOhm and 5 pF got no netlist. The size step kept a row out of reach only where it missed at a 27 C corner, and the Pt-black noise met there (0.589 pA/rtHz) and missed at ss_rbcs, 60 C, 3.0 V (0.623), so the step stopped on a row it had just taken back.
+     - medium
+     - A row out of reach is judged at every point where the sizing holds it, the range and the cmim extremes included, and its best figure is its worst over them.
+     - A pytest test sizes the case (``tests/cases/rf82k.toml``) with both noise rows out of reach (0.623 and 0.713 pA/rtHz at ss_rbcs, 60 C, 3.0 V).
+   * - 34
+     - ``make compare`` held the predicted phase margin, which carries the wiring allowances, to the loop bench on the bare schematic, so a prediction 20 deg too high passed (92.5 against 81.6 deg with Pt-black at tt on rf100k). It compared rf100k alone and held the noise at 3.6 V, while the worst vertex is at 3.0 V.
+     - medium
+     - The ac and loop benches run at tt with the allowances on the nets that ``make points`` uses. ``make test`` compares both chips, a failing pair passes only where ``signoff/pending`` lists it, and the noise is held at ss_rbcs, 60 C, 3.0 V.
+     - ``make compare`` on both chips. rf100k's Pt-black margin is 71.8 deg on the bench against 79.8 predicted. rf47k's gold margin (89.5 against 103.7 deg) is a listed miss. A test plants a prediction 11 deg above the bench with the allowances and sees it fail.
+   * - 35
+     - ``mictra netlist`` wrote a width off the kit's 5 nm grid as given (``w=5.3475u`` from a random draw) and kept six significant digits. No planted case showed that the row ``kick_off`` can fail.
+     - low
+     - The netlist refuses a length or finger width off the grid and names the device, and writes every size exactly. The fault ``kick-stuck-on`` ties start_sense's gate to vss.
+     - Netlist tests, and the sign-off run's faults check (47.3 % of the unit branch at ff_rwcs, 0 C, 3.6 V on both chips, against 1 %).

@@ -4,10 +4,11 @@ import argparse
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 from mictra import (charts, compare, crossings, draws, electrode, gmid, loadcheck, lookup, netlist, offset, opcheck,
-                    points, record, sizes, sizing_kit, tia)
+                    points, record, sizes, sizing_kit, steps, tia)
 
 
 def verdict(rows, check, sense):
@@ -58,6 +59,8 @@ def main(argv=None):
     side.add_argument("--sizes", default="build/rf100k/tia.json", help="the sizing's output")
     side.add_argument("--config", default="signoff/tia.toml")
     side.add_argument("--out", default="build/rf100k/compare", help="folder for the runs")
+    side.add_argument("--pending", default=str(compare.PENDING), help="the list of known misses")
+    side.add_argument("--workers", type=int, default=compare.WORKERS, help="cores for each signoff sim run")
     spots = commands.add_parser("points", help="the TIA's benches at points of our own")
     spots.add_argument("--points", default=str(points.POINTS))
     spots.add_argument("--build", default="build", help="folder holding each chip's tia.spice")
@@ -79,6 +82,13 @@ def main(argv=None):
     variants.add_argument("--out", help="folder for the variants and their runs (default build/draws/CHIP)")
     variants.add_argument("--config", default=draws.CONFIG)
     variants.add_argument("--cores", type=int, default=4, help="cores for signoff sim")
+    moves = commands.add_parser("steps", help="the start-up bench on every one-step move of the sizing")
+    moves.add_argument("--chip", default="rf100k")
+    moves.add_argument("--sizes", help="sizing output (default build/CHIP/tia.json)")
+    moves.add_argument("--out", help="folder for the variants and their runs (default build/steps/CHIP)")
+    moves.add_argument("--doc", default="doc/steps.md")
+    moves.add_argument("--config", default=steps.CONFIG)
+    moves.add_argument("--workers", type=int, default=steps.WORKERS, help="designs at once, one core each")
     arguments = parser.parse_args(argv)
 
     try:
@@ -113,9 +123,12 @@ def main(argv=None):
                   f"{worst.error_pct:+.3f} % against {worst.limit_pct:g} %")
             return verdict(rows, "gm/ID table check", "passed")
         elif arguments.command == "compare":
-            rows = compare.compare(arguments.sizes, arguments.config, arguments.out)
+            rows = compare.compare(arguments.sizes, arguments.config, arguments.out, arguments.pending,
+                                   arguments.workers)
+            line, status = compare.summary(rows)
             print(compare.report(rows))
-            return verdict(rows, "prediction against simulation", "within a factor of 2")
+            print(line)
+            return status
         elif arguments.command == "points":
             print(points.report(points.run_all(points.load(arguments.points), arguments.build, arguments.out)))
         elif arguments.command == "crossings":
@@ -148,6 +161,24 @@ def main(argv=None):
             print(draws.report(held_rows, results, failed))
             if failed:
                 raise draws.DrawsError(f"the runs of {', '.join(failed)} failed")
+        elif arguments.command == "steps":
+            sizing_output = arguments.sizes or f"build/{arguments.chip}/tia.json"
+            out = arguments.out or f"build/steps/{arguments.chip}"
+            command = (f"mictra steps --chip {arguments.chip} --out {out} --doc {arguments.doc} "
+                       f"--workers {arguments.workers}" + (f" --sizes {arguments.sizes}" if arguments.sizes else "")
+                       + (f" --config {arguments.config}" if arguments.config != steps.CONFIG else ""))
+            # Exit with 2 where the runs can't be made or read, since 1 is kept for a run without a value or a miss.
+            start = time.monotonic()
+            try:
+                empty, missed, unreachable = steps.check(sizing_output, out, arguments.doc, arguments.workers,
+                                                         command, arguments.config,
+                                                         progress=lambda line: print(line, flush=True))
+            except (steps.StepsError, draws.DrawsError) as error:
+                print(f"mictra: {error}", file=sys.stderr)
+                return 2
+            print(steps.summary(empty, missed, unreachable))
+            print(f"wrote {arguments.doc} and {out}/steps.csv in {(time.monotonic() - start) / 60:.1f} minutes")
+            return 1 if empty or any(missed.values()) else 0
         elif arguments.command == "charts":
             for path in charts.write(arguments.table, arguments.out):
                 print(f"wrote {path}")

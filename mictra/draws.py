@@ -17,7 +17,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from mictra import compare, crossings, netlist, read_toml, record
+from mictra import compare, crossings, netlist, offset, read_toml, record
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
@@ -187,27 +187,21 @@ def figures(text):
 
 
 def sample_values(run_dir, row, corner):
-    """The row's figure in each mismatch sample's log at one corner."""
+    """The row's figure in each mismatch sample's log at one corner, read as the offset bench reads it."""
     folder = Path(run_dir) / "spec" / row.bench
     logs = sorted(path / "run.log" for path in folder.glob(f"{corner}_sample_*")
                   if SAMPLE_FOLDER.match(path.name) and SAMPLE_FOLDER.match(path.name)["corner"] == corner)
     if len(logs) != row.samples:
         raise DrawsError(f"{folder}: {len(logs)} samples at {corner}, not {row.samples}")
-    printed = re.compile(rf"^{row.quantity} = (\S+)\s*$")
+
     values = []
     for log in logs:
         try:
-            matches = [printed.match(line.strip()) for line in log.read_text().splitlines()]
+            values.append(offset.read_printed(log.read_text(), (row.quantity,), str(log))[row.quantity])
         except OSError as error:
             raise DrawsError(f"{log}: {error.strerror}") from None
-        numbers = [match.group(1) for match in matches if match]
-        try:
-            value = float(numbers[-1]) if numbers else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise DrawsError(f"{log} gives no {row.quantity}")
-        values.append(value)
+        except offset.OffsetError as error:
+            raise DrawsError(str(error)) from None
     return values
 
 
@@ -252,7 +246,8 @@ def sim(config, chip, run_dir, benches, corners, cores):
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     (Path(run_dir) / "signoff-sim.log").write_text(result.stdout + result.stderr)
     try:
-        compare.check_run(result.returncode, result.stdout, f"`{' '.join(command)}`, see {run_dir}/signoff-sim.log")
+        compare.check_run(result.returncode, result.stdout, f"`{' '.join(command)}`, see {run_dir}/signoff-sim.log",
+                          result.stderr)
     except compare.CompareError as error:
         raise DrawsError(str(error)) from None
     return result.stdout

@@ -119,22 +119,28 @@ def load_limits(path=LIMITS):
 
 def read_log(text, where):
     """{load: offset in mV} from one sample's ngspice log."""
-    counts = dict.fromkeys(FIGURES.values(), 0)
+    figures = read_printed(text, tuple(FIGURES.values()), where)
+    return {load: figures[name] for load, name in FIGURES.items()}
+
+
+def read_printed(text, names, where):
+    """{name: value} of the named figures of one sample's log, each printed once by a run with no error."""
+    counts = dict.fromkeys(names, 0)
     for number, line in enumerate(text.splitlines(), 1):
-        name = re.split(r"[\s=]", line.strip(), maxsplit=1)[0]
+        line = points.PLOT.sub("", line.strip())
+        name = re.split(r"[\s=]", line, maxsplit=1)[0]
         if name not in counts:
             continue
-        if not points.PRINTED.match(line.strip()):
+        if not points.PRINTED.match(line):
             raise OffsetError(f"{where}: line {number} of the log is garbled: {line.strip()}")
         counts[name] += 1
     twice = [name for name, count in counts.items() if count > 1]
     if twice:
         raise OffsetError(f"{where}: {', '.join(twice)} printed more than once")
     try:
-        figures = points.read_figures(text, tuple(FIGURES.values()), where)
+        return points.read_figures(text, tuple(names), where)
     except points.PointsError as error:
         raise OffsetError(str(error)) from None
-    return {load: figures[name] for load, name in FIGURES.items()}
 
 
 def deck_seed(text, where):

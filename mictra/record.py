@@ -61,7 +61,7 @@ def _check_field(data, dotted, kind, least, greatest):
     return value
 
 
-def _on_grid(value_um):
+def on_grid(value_um):
     return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
 
 
@@ -79,7 +79,7 @@ def check(data):
     # pair: two units a side, drawn A B B A
     unit_um = record["size.pair.width_um"] / 2
     finger_um = unit_um / record["size.pair.fingers"]
-    if finger_um < 0.3 or not _on_grid(finger_um):
+    if finger_um < 0.3 or not on_grid(finger_um):
         raise RecordError(
             f"field 'size.pair.fingers': finger width {finger_um:.4f} um is under 0.3 um or off the 5 nm grid")
     record["pair.unit_width_um"] = unit_um
@@ -92,7 +92,7 @@ def check(data):
     if order.count("R") < 1 or order.count("B") < 1:
         raise RecordError("field 'size.rnet.order' needs at least one R and one B segment")
     for name in ("size.rnet.segment_width_um", "size.rnet.segment_length_um"):
-        if not _on_grid(record[name]):
+        if not on_grid(record[name]):
             raise RecordError(f"field '{name}' = {record[name]} is off the 5 nm grid")
     return record
 

@@ -14,8 +14,8 @@ from mictra import sizing_model as model
 from mictra.tia import (BIAS_K, BIAS_NMOS_LENGTH_UM, BIAS_PMOS_LENGTH_UM, CORNERS, FLOOR_REASON, LIMITS, LOADS,
                         RZ_WIDTH_UM, START_KICK, START_PULL_LENGTH_UM, START_PULL_WIDTH_UM, START_SENSE_LENGTH_UM,
                         TABLES, WORST_RES, WORST_TEMP_C, WORST_VDD, SizingError, _fingers, area_parts, design_from,
-                        drawn, evaluate, failures, optimum, resume, row_values, significant, spec_name, to_physical,
-                        worst_case)
+                        drawn, evaluate, failures, one_thread, optimum, resume, row_values, significant, spec_name,
+                        to_physical, worst_case)
 
 
 def device_record(model_name, width_um, length_um, fingers):
@@ -103,14 +103,16 @@ def size(spec, tables_folder=TABLES, limits=LIMITS, found=None):
         found, state = optimum(spec, tables_folder, limits)
         x, run = np.array(found["x"]), found["optimiser"]
     else:
-        state, x, run = resume(spec, found, tables_folder, limits)
-    design = drawn(design_from(to_physical(x), state))
-    evaluation = evaluate(design, state, exact=True)
+        with one_thread():
+            state, x, run = resume(spec, found, tables_folder, limits)
+    with one_thread():
+        design = drawn(design_from(to_physical(x), state))
+        evaluation = evaluate(design, state, exact=True)
 
     # A row set out of reach with the others of its kind may still be met.
     state.out_of_reach = tuple(name for name in state.out_of_reach
                                if state.reasons[name] == FLOOR_REASON
-                               or worst_case(state.rows[name], evaluation)[3] < 0)
+                               or worst_case(state.rows[name], evaluation, state)[3] < 0)
     missed = failures(evaluation, state)
     if missed:
         row, corner, slack = min(missed, key=lambda entry: entry[2])
@@ -121,7 +123,7 @@ def size(spec, tables_folder=TABLES, limits=LIMITS, found=None):
     out_of_reach = {}
     for name in state.out_of_reach:
         row = state.rows[name]
-        corner, bound, value, _ = worst_case(row, evaluation)
+        corner, bound, value, _ = worst_case(row, evaluation, state)
         out_of_reach[name] = {"limits": row.limits, "reason": state.reasons[name], "floor": state.floors[name],
                               "predicted": {bound: row_values(row, evaluation, bound) for bound in row.bounds},
                               "worst": {"corner": corner, "bound": bound, "value": value}}

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, differential_evolution, minimize
+from threadpoolctl import threadpool_limits
 
 from mictra import electrode, gmid, lookup, record, sizing_kit
 from mictra import sizing_model as model
@@ -818,12 +819,47 @@ def row_values(row, evaluation, bound=None):
     return {corner: evaluation.results[corner][2][row.load][figure] for corner in CORNERS}
 
 
-def worst_case(row, evaluation):
-    """The corner, bound and value where the row lies furthest from its limit, and that slack."""
-    cases = [(row.slack(value, row.limits[bound], bound), corner, bound, value)
-             for bound in row.bounds for corner, value in row_values(row, evaluation, bound).items()]
-    slack, corner, bound, value = min(cases, key=lambda case: case[0])
-    return corner, bound, value, slack
+def held_points(row, evaluation, state, margin=True):
+    """Every point where the sizing holds a row, as (constraint, point, bound, value, target): the
+    corners, the points of the operating range, and the bandwidth at cap_wcs and the phase margin
+    at cap_bcs. With margin the targets are the optimiser's, without it the plain limits."""
+    points = []
+    for bound in row.bounds:
+        target = row.target(bound) if margin else row.limits[bound]
+        for corner, value in row_values(row, evaluation, bound).items():
+            points.append((row.name, corner, bound, value, target))
+
+    # the figure at cap_wcs or cap_bcs has a target of its own
+    if row.kind == "bw":
+        cap, figure, cap_target = "cap_wcs", "bw_cap_wcs_mhz", row.limit * (CAP_BW_MARGIN if margin else 1.0)
+    elif row.kind == "pm":
+        cap, figure, cap_target = "cap_bcs", "pm_cap_bcs_deg", row.limit + (CAP_PM_MARGIN_DEG if margin else 0.0)
+    else:
+        cap = None
+
+    # operating range
+    for name, figures in evaluation.ranges.items():
+        if row.kind in ("idd", "noise"):
+            value = figures["idd_ua"] if row.kind == "idd" else figures[row.load]["in_pa"]
+            points.append((row.name, name, row.bound, value, row.target() if margin else row.limit))
+        elif cap and row.kind in state.ranges[name][0]:
+            points.append((f"{row.name} at {cap}", name, row.bound, figures[row.load][figure], cap_target))
+
+    # corners at the capacitor's extreme
+    if cap:
+        for corner in CORNERS:
+            points.append((f"{row.name} at {cap}", corner, row.bound,
+                           evaluation.results[corner][2][row.load][figure], cap_target))
+    return points
+
+
+def worst_case(row, evaluation, state):
+    """The point, bound and value where the row lies furthest from its limit, over every point the
+    sizing holds it at, and that slack."""
+    cases = [(row.slack(value, target, bound), point, bound, value)
+             for _, point, bound, value, target in held_points(row, evaluation, state, margin=False)]
+    slack, point, bound, value = min(cases, key=lambda case: case[0])
+    return point, bound, value, slack
 
 
 def checks(evaluation, state, margin=True):
@@ -833,36 +869,9 @@ def checks(evaluation, state, margin=True):
     drive_margin, slew_margin, headroom_v = (DRIVE_MARGIN, SLEW_MARGIN, HEADROOM_V) if margin else (1.0, 1.0, 0.0)
     entries = []
     for row in state.rows.values():
-        if row.name in state.out_of_reach:
-            continue
-        for bound in row.bounds:
-            target = row.target(bound) if margin else row.limits[bound]
-            for corner, value in row_values(row, evaluation, bound).items():
-                entries.append((row.name, corner, row.slack(value, target, bound)))
-        for name, figures in evaluation.ranges.items():
-            held = state.ranges[name][0]
-            if row.kind == "idd":
-                target = row.target() if margin else row.limit
-                entries.append((row.name, name, row.slack(figures["idd_ua"], target)))
-            elif row.kind == "noise":
-                target = row.target() if margin else row.limit
-                entries.append((row.name, name, row.slack(figures[row.load]["in_pa"], target)))
-            elif row.kind == "bw" and "bw" in held:
-                entries.append((f"{row.name} at cap_wcs", name, row.slack(
-                    figures[row.load]["bw_cap_wcs_mhz"], row.limit * (CAP_BW_MARGIN if margin else 1.0))))
-            elif row.kind == "pm" and "pm" in held:
-                entries.append((f"{row.name} at cap_bcs", name, row.slack(
-                    figures[row.load]["pm_cap_bcs_deg"], row.limit + (CAP_PM_MARGIN_DEG if margin else 0.0))))
-        if row.kind == "bw":
-            for corner in CORNERS:
-                value = evaluation.results[corner][2][row.load]["bw_cap_wcs_mhz"]
-                entries.append((f"{row.name} at cap_wcs", corner,
-                                row.slack(value, row.limit * (CAP_BW_MARGIN if margin else 1.0))))
-        if row.kind == "pm":
-            for corner in CORNERS:
-                value = evaluation.results[corner][2][row.load]["pm_cap_bcs_deg"]
-                entries.append((f"{row.name} at cap_bcs", corner,
-                                row.slack(value, row.limit + (CAP_PM_MARGIN_DEG if margin else 0.0))))
+        if row.name not in state.out_of_reach:
+            entries += [(name, point, row.slack(value, target, bound))
+                        for name, point, bound, value, target in held_points(row, evaluation, state, margin)]
     for corner, (operation, amp, _, circuit) in evaluation.results.items():
         peak = circuit["drive_peak_ua"]
         entries.append(("drive_au", corner, (operation.load.current * 1e6 - drive_margin * peak) / peak))
@@ -1312,11 +1321,19 @@ def spec_name(spec):
     return path.relative_to(REPO).as_posix() if path.is_relative_to(REPO) else path.as_posix()
 
 
+def one_thread():
+    """BLAS held to one thread. SLSQP's steps sum a Jacobian of several hundred rows, which OpenBLAS
+    splits among its threads, so the last bits of each step and then the end point depended on
+    the thread count (a second stage of 14.21 or 14.215 um on rf47k)."""
+    return threadpool_limits(limits=1, user_api="blas")
+
+
 def optimum(spec, tables_folder=TABLES, limits=LIMITS):
     """The optimiser's end point of a spec file and the rows it set out of reach, as a dict ready
     for JSON, and the state it was found in."""
-    state = prepare(spec, tables_folder, limits)
-    x, run = optimise_relaxing(state)
+    with one_thread():
+        state = prepare(spec, tables_folder, limits)
+        x, run = optimise_relaxing(state)
     return {
         "generated_by": f"mictra optimise {spec_name(spec)}",
         "spec": spec_name(spec), "chip": state.chip.name,

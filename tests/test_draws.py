@@ -107,11 +107,31 @@ def test_a_garbled_or_missing_figure_fails(tmp_path, old, new, message):
 
 @pytest.mark.parametrize("samples, message", [
     ({"tt": [-1.0, 0.0], "ss_rbcs": [-1.0, 0.0, 1.0]}, "2 samples at tt, not 3"),
-    ({"tt": [-1.0, "-0.5x", 0.0], "ss_rbcs": [-1.0, 0.0, 1.0]}, "gives no vos_pt_mv"),
+    ({"tt": [-1.0, "-0.5x", 0.0], "ss_rbcs": [-1.0, 0.0, 1.0]}, "vos_pt_mv = '-0.5x' is not a number"),
+    ({"tt": [-1.0, "nan", 0.0], "ss_rbcs": [-1.0, 0.0, 1.0]}, "vos_pt_mv = nan is not a finite number"),
 ])
 def test_a_short_or_garbled_sample_fails(tmp_path, samples, message):
     with pytest.raises(DrawsError, match=message):
         draws.judge(case_rows(), OUTPUT, write_samples(tmp_path, samples), CORNERS)
+
+
+@pytest.mark.parametrize("first, second", [("-0.5", "40"), ("40", "-0.5")])
+def test_a_sample_with_an_error_between_two_prints_fails_in_either_order(tmp_path, first, second):
+    write_samples(tmp_path)
+    lines = (ROOT / "tests" / "cases" / "offset" / "error-between.txt").read_text().splitlines()
+    before, after = lines.index("vos_pt_mv = -0.5"), lines.index("vos_pt_mv = 40")
+    lines[before], lines[after] = f"vos_pt_mv = {first}", f"vos_pt_mv = {second}"
+    (tmp_path / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(DrawsError, match="tt_sample_2/run.log: vos_pt_mv printed more than once"):
+        draws.judge(case_rows(), OUTPUT, tmp_path, CORNERS)
+
+
+def test_a_sample_with_an_error_and_one_print_fails(tmp_path):
+    write_samples(tmp_path)
+    log = tmp_path / "spec" / "offset" / "ss_rbcs_sample_3" / "run.log"
+    log.write_text(log.read_text() + "Error: no such vector vos_pt_mv\n")
+    with pytest.raises(DrawsError, match="ss_rbcs_sample_3/run.log: line 3 of the log: Error: no such vector"):
+        draws.judge(case_rows(), OUTPUT, tmp_path, CORNERS)
 
 
 def test_the_table_marks_a_miss(tmp_path):

@@ -75,3 +75,40 @@ def test_sizing_output_without_a_device_fails(tmp_path):
     with pytest.raises(RecordError, match="tia needs a field it lacks.*start_kick"):
         netlist.render(sizing_output(tmp_path, devices=devices), tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+def with_device(name, **fields):
+    return {**DEVICES, name: {**DEVICES[name], **fields}}
+
+
+def test_sizes_on_the_grid_are_written_exactly(tmp_path):
+    devices = with_device("second", w_um=1234.565, ng=1)
+    netlist.render(sizing_output(tmp_path, devices=devices), tmp_path / "out")
+    text = (tmp_path / "out" / "tia.spice").read_text()
+    assert "Xsecond out first_b vss vss sg13_hv_nmos w=1234.565u l=0.8u ng=1 m=1" in text
+
+
+@pytest.mark.parametrize("name, fields, message", [
+    ("start_sense", {"w_um": 5.3475}, r"device start_sense: w = 5.3475 um is off the kit's 5 nm grid"),
+    ("second", {"w_um": 14.65125}, r"device second: w = 14.6512 um is off"),
+    ("second", {"w_um": 14.655}, r"device second: finger width w/ng = 7.3275 um is off"),
+    ("mirror", {"l_um": 8.002}, r"device mirror: l = 8.002 um is off"),
+    ("tail", {"ng": 0}, r"device tail: ng must be a whole number"),
+    ("load", {"w_um": "48"}, r"device load: w must be a positive number"),
+])
+def test_a_device_off_the_grid_is_refused_by_name(tmp_path, name, fields, message):
+    with pytest.raises(RecordError, match=message):
+        netlist.render(sizing_output(tmp_path, devices=with_device(name, **fields)), tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_passive_off_the_grid_is_refused_by_name(tmp_path):
+    passives = {**PASSIVES, "cc": {**PASSIVES["cc"], "l_um": 38.0025}}
+    with pytest.raises(RecordError, match=r"cc: l = 38.0025 um is off"):
+        netlist.render(sizing_output(tmp_path, passives=passives), tmp_path / "out")
+
+
+def test_a_device_one_grid_step_off_either_way_is_accepted(tmp_path):
+    for width in (11.995, 12.005):
+        netlist.render(sizing_output(tmp_path, devices=with_device("mirror", w_um=width)), tmp_path / "out")
+        assert f"w={width:g}u" in (tmp_path / "out" / "tia.spice").read_text()

@@ -104,6 +104,42 @@ def test_a_bad_figure_or_a_crash_fails(old, new, message):
         offset.read_log(text.replace(old, new), "sample 1")
 
 
+def error_between(first="-0.5", second="40"):
+    """The case log with an ngspice error between two Pt-black prints, in the order given."""
+    lines = (CASES / "error-between.txt").read_text().splitlines()
+    before, after = lines.index("vos_pt_mv = -0.5"), lines.index("vos_pt_mv = 40")
+    lines[before], lines[after] = f"vos_pt_mv = {first}", f"vos_pt_mv = {second}"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("first, second", [("-0.5", "40"), ("40", "-0.5")])
+def test_an_error_between_two_prints_fails_in_either_order(first, second):
+    with pytest.raises(OffsetError, match="sample 1: vos_pt_mv printed more than once"):
+        offset.read_log(error_between(first, second), "sample 1")
+
+
+@pytest.mark.parametrize("dropped, line", [("vos_pt_mv = 40", 15), ("vos_pt_mv = -0.5", 14)])
+def test_an_error_before_or_after_the_one_print_fails(dropped, line):
+    lines = error_between().splitlines()
+    lines.remove(dropped)
+    with pytest.raises(OffsetError, match=f"sample 1: line {line} of the log: Error: no such vector vos_pt_mv"):
+        offset.read_log("\n".join(lines), "sample 1")
+
+
+def test_a_second_print_from_another_plot_fails():
+    text = (FIXTURES / "run.txt").read_text().replace("vos_au_mv = -4.843078893e-01",
+                                                      "vos_au_mv = -4.843078893e-01\nop2.vos_pt_mv = 40")
+    with pytest.raises(OffsetError, match="vos_pt_mv printed more than once"):
+        offset.read_log(text, "sample 1")
+
+
+def test_one_figure_is_read_alone():
+    text = (FIXTURES / "run.txt").read_text().replace("vos_au_mv = -4.843078893e-01\n", "")
+    assert offset.read_printed(text, ("vos_pt_mv",), "sample 1") == {"vos_pt_mv": SAVED["pt"]}
+    with pytest.raises(OffsetError, match="vos_pt_mv printed more than once"):
+        offset.read_printed(error_between(), ("vos_pt_mv",), "sample 1")
+
+
 # the samples of a run
 
 def test_every_sample_of_a_run_is_read(tmp_path):

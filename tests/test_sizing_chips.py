@@ -2,6 +2,9 @@
 
 import json
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -23,7 +26,7 @@ def test_rf47k_noise_is_out_of_reach_with_its_floors(rf47k):
     for entry in rf47k["out_of_reach"].values():
         assert entry["floor"]["tt"] == pytest.approx(0.594, abs=0.001)
         assert entry["floor"]["ss_rbcs"] == pytest.approx(0.626, abs=0.001)
-        assert entry["worst"]["corner"] == "ss_rbcs"
+        assert entry["worst"]["corner"] == tia.range_name("ss", "res_bcs", 60.0, 3.0)
         assert entry["worst"]["value"] > entry["floor"]["ss_rbcs"]
 
 
@@ -113,6 +116,40 @@ def test_rf100k_holds_the_ends_of_the_operating_range(rf100k):
     assert sum("pm" in point["held"] for point in ranges.values()) == len(tia.RANGE_MOS)
 
 
+def test_rf47k_sizes_to_the_same_bytes_on_one_blas_thread_and_on_many(tmp_path):
+    spec = "specs/rf47k.toml"
+    runs = []
+    for threads in ("1", None):
+        environment = {name: value for name, value in os.environ.items() if name != "OPENBLAS_NUM_THREADS"}
+        if threads:
+            environment["OPENBLAS_NUM_THREADS"] = threads
+        folder = tmp_path / (threads or "default")
+        command = (f"{sys.executable} -m mictra optimise {spec} --out {folder}/optimum.json && "
+                   f"{sys.executable} -m mictra size {spec} --optimum {folder}/optimum.json --out {folder}/tia.json")
+        runs.append((folder, subprocess.Popen(["sh", "-c", command], cwd=ROOT, env=environment,
+                                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+    for folder, process in runs:
+        output, _ = process.communicate()
+        assert process.returncode == 0, output
+    for name in ("optimum.json", "tia.json"):
+        assert (runs[0][0] / name).read_bytes() == (runs[1][0] / name).read_bytes(), name
+
+
+@pytest.fixture(scope="module")
+def rf82k():
+    return sizes.size(ROOT / "tests" / "cases" / "rf82k.toml")
+
+
+def test_a_chip_that_misses_noise_only_over_the_range_sizes_with_its_noise_rows_out_of_reach(rf82k):
+    assert set(rf82k["out_of_reach"]) == {"noise_pt", "noise_au"}
+    entry = rf82k["out_of_reach"]["noise_pt"]
+
+    # met at every 27 C corner, missed at the hot end of the range
+    assert max(entry["predicted"]["max"].values()) < 0.6 < entry["worst"]["value"]
+    assert entry["worst"]["corner"] == tia.range_name("ss", "res_bcs", 60.0, 3.0)
+    assert entry["worst"]["value"] == max(point["pt"]["in_pa"] for point in rf82k["range"].values())
+
+
 @pytest.fixture(scope="module")
 def rf68k():
     return sizes.size(ROOT / "tests" / "cases" / "rf68k.toml")
@@ -126,7 +163,7 @@ def test_a_chip_whose_amplifier_share_does_not_fit_gets_its_noise_rows_out_of_re
 
         # Rf alone meets the row at every corner, so the floor let it pass into the optimiser
         assert max(entry["floor"].values()) < 0.6 < entry["worst"]["value"]
-    assert rf68k["out_of_reach"]["noise_au"]["worst"]["corner"] == "ss_rbcs"
+    assert rf68k["out_of_reach"]["noise_au"]["worst"]["corner"] == tia.range_name("ss", "res_bcs", 60.0, 3.0)
 
 
 def test_the_supply_row_is_held_where_the_noise_rows_give(rf68k):
@@ -148,7 +185,9 @@ def test_an_unreachable_row_is_reported_with_its_best_figure(tmp_path, monkeypat
     entry = result["out_of_reach"]["bw_au"]
     assert entry["reason"] == tia.BLOCKED_REASON and entry["floor"]["tt"] is None
     assert 1.0 < entry["worst"]["value"] < 60.0
-    assert entry["worst"]["value"] == min(entry["predicted"]["min"].values())
+
+    # the bandwidth at cap_wcs is held too, and lies below the corners' figures
+    assert entry["worst"]["value"] < min(entry["predicted"]["min"].values())
 
 
 def test_a_constraint_of_the_sizing_own_still_stops_the_tool(monkeypatch):

@@ -5,10 +5,12 @@ TIA start-up from a supply ramp with every node at 0, against a copy biased from
 vref vref 0 1.65
 vstim stim 0 1.65
 
-* copy at its operating point
+* copy at its operating point, on sources of its own
 vdd_ref vdd_ref 0 {vdd}
-xref vin_ref stim electrode_pt
-xtia_ref vin_ref out_ref out_ref vref vdd_ref 0 tia
+vref_ref vref_ref 0 1.65
+vstim_ref stim_ref 0 1.65
+xref vin_ref stim_ref electrode_pt
+xtia_ref vin_ref out_ref out_ref vref_ref vdd_ref 0 tia
 cload_ref out_ref 0 2p
 
 * copy on a 100 us supply ramp
@@ -23,7 +25,12 @@ op
 let idd_ref_ua = -i(vdd_ref) * 1e6
 let out_ref_v = v(out_ref)
 
-* uic without .ic starts every node of the ramped copy at 0 V
+* uic without .ic starts every node at 0 V, and the copy at its operating point would then see
+* its supply step from 0 at t = 0 and can stop the transient (timestep too small at vin_ref on
+* rf47k at ff_rbcs, 0 C, 3.0 V). Its sources go to 0 first, so that it rests at 0 throughout.
+alter vdd_ref dc = 0
+alter vref_ref dc = 0
+alter vstim_ref dc = 0
 tran 0.2u 600u uic
 meas tran idd_ramp_a avg i(vdd_ramp) from=550u to=600u
 meas tran out_ramp_v avg v(out_ramp) from=550u to=600u

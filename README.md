@@ -24,7 +24,7 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 ## Use
 
     make          # gm/ID tables, sizing, schematics and layouts of the default chip
-    make test     # the same, then pytest, the table and load checks, the comparison and the sign-off runs of both chips
+    make test     # the same, then pytest, the table and load checks, and the comparison and sign-off runs of both chips
 
 `make CHIP=rf47k` takes the other spec file. The steps can be run alone:
 
@@ -37,11 +37,12 @@ Everything that is not built or not met yet is listed in `signoff/pending`.
 | `make loads-check` | the electrode subcircuits against their models in ngspice |
 | `make sizing` | `mictra optimise specs/<chip>.toml` into `build/<chip>/optimum.json` (the optimiser's end point), then `mictra size` draws the sizes from it into `build/<chip>/tia.json` |
 | `make netlists`, `make cells` | schematics and GDS files from `tia.json` |
-| `make compare` | predicted figures beside the schematic's simulated ones at tt and at the ends of the operating range, and beside the drawn cells' areas |
+| `make compare` | predicted figures beside the schematic's simulated ones at tt (the ac and loop benches with the sizing's wiring allowances) and at the ends of the operating range, and beside the drawn cells' areas; a failing pair passes only where `signoff/pending` lists it. `make compare-chips` runs both chips |
 | `make points` | the benches at points of our own (`benches/tia/points.toml`) that the TIA notes quote, for both chips |
 | `make crossings` | every TIA bench at the 80 vertices of the operating range into `doc/crossings.md` (`doc/crossings-rf47k.md` for `CHIP=rf47k`), outside CI |
 | `make mc400` | the TIA's offset over 400 mismatch samples at tt, held to the offset rows, into `doc/offset.md` (`doc/offset-rf47k.md` for `CHIP=rf47k`), outside CI |
 | `make draws` | four variants of the sizing, each with one sized quantity scaled, on every bench beside the clean design (`mictra draws`), outside CI |
+| `make steps` | the start-up bench at the 16 points of its rows on the clean design and on every variant with one sized quantity moved by one 5 nm step up or down, counting the runs without a value, into `doc/steps.md` (`doc/steps-rf47k.md` for `CHIP=rf47k`), outside CI |
 | `make signoff` | `signoff run signoff/tia.toml -D chip=<chip>` for rf100k and then rf47k, each with the planted faults of `tests/faults/` |
 
 `make` sets up its own Python. When `.venv` is missing or older than `pyproject.toml`, every

@@ -62,10 +62,25 @@ the sizing spends. `mictra size` prints each such row on stderr and writes it in
 `out_of_reach` of `tia.json` with its reason. A constraint of the sizing's own (headroom,
 drive, slew, second pole) that blocks still stops the tool with the row and corner named.
 
-For example, `mictra size tests/cases/rf68k.toml` (our own 68 kOhm case, which differs from the
-first chip only in its name and Rf) gives both noise rows out of reach, with 0.726 pA/rtHz
-(gold) and 0.652 (Pt-black) at ss_rbcs as the best found. The supply at the worst allowed
-case is then 56.7 uA.
+A row out of reach is judged at every point where the sizing holds it, the points of the
+operating range included, and its best figure is its worst over those points. For example,
+`mictra size tests/cases/rf68k.toml` (our own 68 kOhm case, which differs from the first chip
+only in its name and Rf) gives both noise rows out of reach, with 0.718 pA/rtHz (gold) and
+0.655 (Pt-black) at ss_rbcs, 60 C and 3.0 V as the best found, and a supply of 56.7 uA at the
+worst allowed case. Our own case `tests/cases/rf82k.toml` (82 kOhm into 5 pF) meets the Pt-black
+noise row at every 27 C corner (0.589 pA/rtHz at ss_rbcs) and misses it only at 60 C (0.623 at
+ss_rbcs, 60 C and 3.0 V). Its size step used to keep the row out of reach only where it missed
+at 27 C and then stopped on the 60 C miss, so that chip got no netlist. It now sizes with both
+noise rows out of reach (0.623 and 0.713 pA/rtHz).
+
+A spec file sizes to the same bytes on every run. The optimiser and the size step hold OpenBLAS
+to one thread, because SLSQP's steps sum a Jacobian of several hundred constraints, which
+OpenBLAS split among its threads in an order that depends on their count. The last bits of a
+step then differed, and on rf47k the end point moved enough to draw the second stage at 14.21
+um with one thread and 14.215 um with eight. `make` also sets `OPENBLAS_CORETYPE=Haswell`,
+because OpenBLAS picks its kernels by CPU and other kernels (Sandybridge, Prescott) gave other
+end points on this machine. A pytest test sizes rf47k in two processes, one of them under
+`OPENBLAS_NUM_THREADS=1`, and compares the bytes of `optimum.json` and `tia.json`.
 
 The model carries wiring allowances of 0.2 pF on vin, 50 fF on first_b and on the node between
 Rz and Cc, and 0.3 pF on out until the block is laid out. Its Pt-black phase margin reads 7.1 to
@@ -148,7 +163,7 @@ and -0.67 mV, so both ends stay within -1.90 to 0.56 mV. The run took 88 s on 4 
 
 ### Planted faults
 
-The sign-off run plants five faults in a copy of the project and must see the named row fail
+The sign-off run plants six faults in a copy of the project and must see the named row fail
 with each. The circuit faults change the drawn sizes after the optimiser has run, in
 `mictra/sizes.py`, so the netlist follows and the layout will. Their build redraws the sizes
 from the stored end point `build/<chip>/optimum.json` and needs no optimisation, which takes
@@ -161,6 +176,7 @@ about 20 s.
 | Cc at a quarter | `miller-quarter.patch` | pm_pt | caught, 33.6 deg at ss_rbcs | caught, 32.1 deg at ss_rbcs |
 | pair width at a quarter | `pair-quarter.patch` | noise_au | caught, 0.704 pA/rtHz at ss_rbcs | missed, the clean chip already misses (0.814) and the fault reads 1.131 |
 | the same | the same | offset_au | missed, -2.77 to 1.36 mV | missed, -3.52 to 1.80 mV |
+| start_sense's gate tied to vss | `kick-stuck-on.patch` | kick_off | caught, 47.3 % at ff_rwcs, 0 C, 3.6 V | caught, 47.3 % at ff_rwcs, 0 C, 3.6 V |
 
 The figures come from `signoff run signoff/tia.toml -D chip=<chip>` (each fault's run is under
 `build/signoff/tia-<chip>/faults/`). The offsets are the ends of mean plus and minus three sigma
@@ -169,13 +185,21 @@ over the row's 40 samples at tt with the gold load.
 The quarter-width pair stays within the offset rows on rf100k, because its gold sigma over the
 40 samples rises only from 0.40 to 0.69 mV (the mirror's share does not change) and the mean
 stays near -0.7 mV. We don't make the design worse so that the offset rows could catch it, and
-the noise row catches the same patch on rf100k. The bias loop of rf47k still reaches its operating point without the start-up device, only late
-(512 us at worst), so the start-up row can't tell a tied-off start-up device on that chip. The
-row `start_time` can, and a fifth fault (`startup-tied-off-time`) plants the same patch against
-it. The four misses stand in `signoff/pending`.
+the noise row catches the same patch on rf100k. The bias loop of rf47k still reaches its
+operating point without the start-up device, only late (512 us at worst), so the start-up row
+can't tell a tied-off start-up device on that chip. The row `start_time` can, and the fault
+`startup-tied-off-time` plants the same patch against it. The four misses stand in
+`signoff/pending`.
 
-The five faults of one chip take about 100 s on 8 cores. Limited to two cores (`taskset -c 0,1
-signoff run signoff/tia.toml --only faults -j 2`), those of rf100k took 420 s.
+With start_sense's gate tied to vss the kick is never pulled low, and the kick device carries
+44 to 47 % of the unit branch's current at every one of the 16 points, against 6e-13 % in the
+clean design. Its patch changes the template, as the start-up fault's does, because both
+faults change a connection and not a size.
+
+The five faults of one chip took about 100 s on 8 cores before the sixth was added, and the six
+took 89 s in the rf47k run (the faults check's time in `build/signoff/tia-rf47k/report.json`).
+Limited to two cores (`taskset -c 0,1 signoff run signoff/tia.toml --only faults -j 2`), the
+five of rf100k took 420 s.
 
 ### The amplifier's share of rf47k's noise
 
@@ -222,7 +246,7 @@ current sizing and runs every bench at the four corners on each (465 s on 4 core
 |---|---|---|
 | start_sense L at a quarter (0.25 um) | start at 361 us at ss_rbcs, 0 C, 3.0 V, against 84 us | was blind, caught by `start_time` |
 | start_sense L at twice | nothing beyond 0.1 % | benign |
-| pair W at twice | Pt-black phase margin 63.0 deg, PSRR 41.9 / 48.6 dB | benign, seen by the benches |
+| pair W at twice | Pt-black phase margin 63.0 deg, PSRR 41.9 / 48.6 dB | no gating row, but both PSRR stretch rows missed |
 | pair W at four times | Pt-black phase margin 44.5 deg at ss_rbcs | caught by `pm_pt` |
 
 The short sense device's threshold is about 0.3 V lower, so it pulls the kick off once nbias
@@ -238,6 +262,35 @@ the unit branch, because a kick left conducting moves every mirror.
 The wider pair raises the gate capacitance on vin, which takes phase margin, and its n-well at
 vdd couples the supply into first_b, which takes PSRR. Each doubling of the width costs about 6
 dB of PSRR and 16 to 19 deg of Pt-black margin, and the benches see both.
+
+### Start-up over one-step moves
+
+On rf47k the start-up bench stopped at ff_rbcs, 0 C and 3.0 V with `Timestep too small ...
+trouble with node "vin_ref"` when the second stage was drawn at 14.21 um, and ran to 82.1 us
+at 14.215 um. The node belongs to the bench's reference copy, the TIA that gives the operating
+current and output before the transient. The transient starts from `uic` with every node at 0
+V, and that copy's supply stood at its full value from t = 0, so the copy took a supply step
+from 0 V that the ramped copy never sees (the log warns that its Rf segment passes rppd's vmax
+just before). The circuit under test was never at fault. The reference copy now has sources of
+its own, which the control block sets to 0 before the transient, so it rests at 0 V
+throughout. The same netlist then starts at 82.3 us, and a pytest test keeps it
+(`tests/cases/startup/rf47k-second-14.21.spice`) and must read both figures at that point.
+
+`make steps` moves every sized quantity by one 5 nm grid step per finger, up and, separately,
+down (35 variants a chip), and runs the start-up bench at the 16 points of its rows on each and
+on the clean design. It writes `doc/steps.md` and `doc/steps-rf47k.md`.
+
+| chip | runs | without a value | not started or past 100 us | latest start |
+|---|---|---|---|---|
+| rf47k, bench before the mend, second stage at 14.215 um | 576 | 2 | 0 | |
+| rf47k | 576 | 0 | 0 | 85.8 us, start_kick one step narrower, ss_rbcs, 0 C, 3.0 V |
+| rf100k | 576 | 0 | 0 | 84.5 us, start_kick one step narrower, ss_rbcs, 0 C, 3.0 V |
+
+The two runs without a value under the old bench were the same stop at ff_rbcs, 0 C, 3.0 V, on
+the mirror one step narrower and on the second stage one step narrower. 24 of the 36 designs
+of that first run had the old bench and 12 the mended one, and the target refuses to write a
+document from runs of two benches, so that run left none. The two later runs took 8.8 and 8.0
+minutes on 3 workers.
 
 ### Over the operating range
 
@@ -296,24 +349,36 @@ gold bandwidth at cap_wcs, res_wcs, 60 C and 3.0 V does.
 `make points` also runs the loop bench at tt without allowances, and a test holds that run to
 the phase margins of `signoff sim` at tt within 0.01 deg.
 
-`make compare` runs the benches at tt, the supply and noise benches at ss_rbcs, 60 C and 3.6 V,
-and the operating-point bench at ff_rbcs, 60 C and 3.6 V, reads the drawn cells' boxes, and
-prints every predicted figure beside the simulated or drawn one with the rule it is judged by.
-Positive figures are held as a ratio within a factor of 2. PSRR is held as a difference under 6
-dB, phase margin as a difference under 11 deg, and the mirror's saturation margin as a
-difference under 50 mV. The Zt error is close to 100 / T for a loop gain T at 10 kHz, so its
-ratio is the ratio of the loop gains it implies. The systematic offset must have the simulated
-mean's sign and lie within a factor of 2 of it. On rf100k all 25 pairs pass, the widest being
-the Pt-black systematic offset (a ratio of 1.16) and the gold phase margin (5.2 deg):
+`make compare` runs the ac and loop benches at tt with the wiring allowances hung as in `make
+points`, because the predicted figures carry the allowances. It runs the noise, supply, PSRR and
+offset benches at tt through `signoff sim`, the supply bench at ss_rbcs, 60 C and 3.6 V (the
+worst allowed case of the supply), the noise bench at ss_rbcs, 60 C and 3.0 V (the worst vertex
+of the noise), and the operating-point bench at ff_rbcs, 60 C and 3.6 V. It reads the drawn
+cells' boxes and prints every predicted figure beside the simulated or drawn one with the rule
+it is judged by. Positive figures are held as a ratio within a factor of 2. PSRR is held as a
+difference under 6 dB, phase margin as a difference under 11 deg, and the mirror's saturation
+margin as a difference under 50 mV. The Zt error is close to 100 / T for a loop gain T at 10
+kHz, so its ratio is the ratio of the loop gains it implies. The systematic offset must have the
+simulated mean's sign and lie within a factor of 2 of it. `make test` compares both chips. A
+pair that fails passes the run only where `signoff/pending` lists it as
+`sizing:prediction:<chip>.<figure>`, and a listed pair that passes fails the run, so the list
+can't go stale.
 
-| figure | predicted | simulated or drawn |
-|---|---|---|
-| systematic offset, Pt-black / gold (mV) | -0.72 / -0.74 | -0.62 / -0.66 |
-| supply at ss_rbcs, 60 C, 3.6 V (uA) | 56.7 | 56.3 |
-| gold noise at ss_rbcs, 60 C, 3.6 V (pA/rtHz) | 0.580 | 0.580 |
-| mirror margin at ff_rbcs, 60 C, 3.6 V (mV) | 104.9 | 108.1 |
-| `tia_pair` area (um2) | 2403 | 2238 |
-| `tia_rnet` area (um2) | 1886 | 1790 |
+On rf100k all 25 pairs pass, the widest being the Pt-black phase margin (8.05 deg) and the
+Pt-black systematic offset (a ratio of 1.16). On rf47k the gold phase margin fails. The model
+gives 103.7 deg against 89.5 deg on the bench with the allowances (14.2 deg), and the pair stands
+in `signoff/pending`. Against the bare bench the Pt-black margin of rf100k read 81.6 deg, so a
+prediction 20 deg too high would have passed the old comparison.
+
+| figure | rf100k predicted | rf100k simulated or drawn | rf47k predicted | rf47k simulated or drawn |
+|---|---|---|---|---|
+| phase margin at tt with allowances, Pt-black / gold (deg) | 79.8 / 102.7 | 71.8 / 96.2 | 75.1 / 103.7 | 65.8 / 89.5 |
+| systematic offset, Pt-black / gold (mV) | -0.72 / -0.74 | -0.62 / -0.66 | -0.74 / -0.75 | -0.63 / -0.73 |
+| supply at ss_rbcs, 60 C, 3.6 V (uA) | 56.7 | 56.3 | 56.7 | 56.3 |
+| gold noise at ss_rbcs, 60 C, 3.0 V (pA/rtHz) | 0.585 | 0.585 | 0.860 | 0.861 |
+| mirror margin at ff_rbcs, 60 C, 3.6 V (mV) | 104.9 | 108.1 | 104.8 | 108.1 |
+| `tia_pair` area (um2) | 2403 | 2238 | 1609 | 1576 |
+| `tia_rnet` area (um2) | 1886 | 1790 | 1133 | 1203 |
 
 ## Known weaknesses
 
@@ -322,7 +387,9 @@ the Pt-black systematic offset (a ratio of 1.16) and the gold phase margin (5.2 
   tail would change the plan's `tia_pair` and waits for review.
 - The phase-margin model reads above the loop bench, on rf47k by more than the targets carry. The
   sizing's whole margin covers it, and with the wiring allowances and cap_bcs the least Pt-black
-  margin is 58.4 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances.
+  margin is 58.4 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances. The
+  gold margin of rf47k reads 14.2 deg above its bench at tt, past the comparison's 11 deg, a
+  listed miss of `make compare`.
 - The model reads the gold bandwidth at cap_wcs about 2 % above the ac bench (1.126 against 1.099
   MHz at mos_ss, res_wcs, 60 C, 3.0 V on rf100k), which its 12 % target covers.
 - The sizing holds the bandwidth at cap_wcs and the phase margin at cap_bcs at one point of the
