@@ -29,7 +29,7 @@ def run_folder(tmp_path, log=True):
     folder = tmp_path / "spec" / "startup" / "ff_rbcs_temp_0_vdd_3.0"
     folder.mkdir(parents=True)
     if log:
-        (folder / "run.log").write_text((CASES / "run.log").read_text())
+        (folder / "run.log").write_text((CASES / "run.txt").read_text())
     return tmp_path
 
 

@@ -6,4 +6,4 @@ Inputs for `tests/test_steps.py`, read without ngspice or signoff.
 |---|---|
 | `tia.json` | the parts of rf47k's sizing output that the netlist reads, with the second stage at 14.215 um |
 | `sim.txt` | what `signoff sim signoff/tia.toml startup --schematic --corner tt,ss_rbcs,ff_rwcs,ff_rbcs -j 1` printed for the variant of that sizing with the second stage one step narrower, its run folder written as RUN |
-| `run.log` | the ngspice log of that variant's run at ff_rbcs, 0 C and 3.0 V, cut down to its title and the lines around the error |
+| `run.txt` | the ngspice log of that variant's run at ff_rbcs, 0 C and 3.0 V, cut down to its title and the lines around the error |
