@@ -415,3 +415,47 @@ are tools and their tests, and only the one that hid a wrong prediction is liste
      - low
      - The netlist refuses a length or finger width off the grid and names the device, and writes every size exactly. The fault ``kick-stuck-on`` ties start_sense's gate to vss.
      - Netlist tests, and the sign-off run's faults check (47.3 % of the unit branch at ff_rwcs, 0 C, 3.6 V on both chips, against 1 %).
+
+Review of the pair's well on its tail
+-------------------------------------
+
+The Pt-black PSRR of rf100k misses its stretch row, because the pair's n-well at vdd couples the
+supply into vin (TIA notes, Supply rejection). The change that puts the pair's n-well, its ring
+and its dummies on the tail was reviewed by one reviewer who had no part in it and saw only the
+requirements and the plan. The reviewer built a model of the plan's circuit with the kit's
+devices, choosing the sizes the plan does not give (the bias branch and the start-up devices),
+ran both wells side by side, and found PSRR 87 dB against 46 dB at tt, 4 deg more Pt-black phase margin, headroom, start-up,
+junctions, latch-up and drive all passing. The figures in this table are the reviewer's, from
+that model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 36 7 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Without the body effect the pair's gm falls by 5.7 % at the same sizes, and the input noise rises by 1.0 to 2.3 %, most with the gold load at the worst vertex (0.5835 against 0.5744 pA/rtHz at mos_ss, res_bcs, cap_wcs, 60 C, 3.0 V).
+     - medium
+     - Size the pair again with the well on the tail.
+     - The study's attempt B resized both chips and held the gold noise of rf100k at 0.586 pA/rtHz at the worst of the 80 vertices. Not adopted in this release.
+   * - 37
+     - The well and its ring join the tail, a signal node, so substrate charge, light and leakage enter the pair's bias: 52 dB of rejection from the substrate to the output at 1 MHz with Pt-black, and a current of 1 uA drawn from the well costs 4 % of the pair's gm.
+     - medium
+     - A p-tap ring on vss round the n-tap ring, and a metal cover on vss over the well.
+     - Not built. It belongs with the row cells and their rings, before the change is taken.
+   * - 38
+     - Magic's extraction of this kit gives no well junction, so the extracted netlist would not carry about 0.15 pF on the tail (0.9 deg of Pt-black margin at ff, rbcs, cbcs, 60 C, 3.0 V) nor the substrate path of finding 37.
+     - low
+     - The kit's junction on the tail in the benches, and a capacitance allowance for it in the sizing.
+     - The study's attempt B carries the junction in the sizing's model. The benches do not yet. Not adopted in this release.
+
+Our own runs of the change found two more cases. rf100k's bias loop starts without its start-up
+device once the well sits on the tail (473 us at ss_rbcs, 0 C, 3.0 V), so the start-up fault is
+caught by the start time alone. Our own 82 kOhm case no longer sizes: the drawn second stage
+misses the second-pole guard by 0.65 %, and with the guard held 3 % higher in the optimiser the
+search takes the bandwidth rows out of reach and draws a pair of 7236 um a side. We keep the well
+at vdd in this release, and the PSRR stretch row stays listed with each attempt's figure.

@@ -111,8 +111,9 @@ The wider pair has a cost. Its n-well sits at vdd, and vdd reaches vin through t
 gate-to-well capacitance, which grew with the pair's area. The Pt-black PSRR falls from 51.4 dB
 to 47.6 dB, under its stretch row of 50 dB. SLSQP finds no point that holds it with every other
 row, and with the supply pinned at its target the best it finds is 48.1 dB in prediction. The
-gold PSRR (54.0 dB) and every row that gates are met. Tying the pair's well to its tail would
-remove that path, but it changes the plan's layout of `tia_pair`, so it waits for review.
+gold PSRR (54.0 dB) and every row that gates are met. Tying the pair's well to its tail removes
+that path, and we studied it (see Supply rejection below), but we keep the well at vdd in this
+release.
 
 The sizing chose (from `make sizing` and `make sizing CHIP=rf47k`):
 
@@ -160,6 +161,58 @@ taken back through vin.
 `make mc400` runs the offset bench over 400 samples at tt and writes `doc/offset.md` with a
 histogram. On rf100k the sigma is 0.39 mV (Pt-black) and 0.41 mV (gold) around a mean of -0.68
 and -0.67 mV, so both ends stay within -1.90 to 0.56 mV. The run took 88 s on 4 workers.
+
+### Supply rejection
+
+The Pt-black PSRR of rf100k is 47.6 to 47.7 dB at the four corners and 47.2 dB at its worst
+point of the range (ff_rbcs, 60 C, 3.0 V), under the stretch row's 50 dB. rf47k reads 51.3 dB.
+The pair's n-well sits at vdd, and vdd reaches vin through side A's gate-to-well capacitance,
+0.469 pF at tt on rf100k (PSP's cgb at the operating point). That path alone gives 1 / (abs(Z)
+2 pi f cgb) = 50.0 dB with the Pt-black load's 107 kOhm at 10 kHz, and the gold load (47.5 kOhm)
+reads 6.4 dB better, as a current injected into vin should. With only the pair's bulk moved to
+an ideal source at vdd, in a copy of the schematic, rf100k reads 87.0 / 91.0 dB (Pt-black /
+gold) and rf47k 83.3 / 88.8 dB, so the well is the path.
+
+We tried the pair's n-well, its ring and its two dummies on the tail, the pair's common source.
+Each attempt was a change to the templates, `layout/tia_pair.py` and, in B, the sizing's model,
+built in a copy of the project. Its PSRR comes from `signoff sim signoff/tia.toml psrr
+--schematic --corner tt,ss_rbcs,ff_rwcs,ff_rbcs -D chip=<chip>` (the range with `--at
+temp=0,60 --at vdd=3.0,3.6`), and its rows from `mictra crossings` at the 80 vertices.
+
+| attempt | PSRR rf100k, Pt-black / gold (dB) | PSRR rf47k (dB) | worst over the range, Pt-black, rf100k / rf47k (dB) | rows at the 80 vertices |
+|---|---|---|---|---|
+| well at vdd, the design | 47.6 / 54.0 | 51.3 / 57.4 | 47.2 / 50.9 | all met, rf47k's noise out of reach |
+| A, well on the tail, sizes unchanged | 87.0 / 91.4 | 84.5 / 89.9 | 81.9 / 78.3 | all met, rf100k's gold noise 0.594 pA/rtHz |
+| B, well on the tail, sizing run again | 86.7 / 91.3 | 85.1 / 90.5 | 82.0 / 80.1 | all met, gold noise 0.586 (rf100k) and 0.829 (rf47k, out of reach) |
+
+Without the body effect the pair's VSG is about 0.3 V lower, its gm/ID about 5 % lower at the
+same current density, and the tail source gains the headroom the pair gives up (the pair's least
+margin over the vertices is 729 mV in A). B models the pair at VSB = 0, the gate capacitance from
+vin to the tail, the well's junction to the substrate on the tail (the kit has no plain n-well
+junction, so its isolation well's outer junction stands in, about 0.15 pF on rf100k), and the
+bias current's own supply sensitivity. It widens the pair to 566 um a side on rf100k and 519 um
+on rf47k, and rf47k's best noise falls to 0.744 / 0.784 pA/rtHz at ss_rbcs.
+
+A review of the change by one reviewer who saw only the requirements and the plan (design review
+table, findings 36 to 38) found it sound and raised three faults. The lost body effect costs 1 to
+2.3 % of input noise at the same sizes, which B's sizing takes back. The well and its ring join a
+signal node, so substrate charge, light and leakage enter the pair's bias (52 dB of rejection
+from the substrate at 1 MHz with Pt-black in the reviewer's model), and the reviewer asks for a
+p-tap ring on vss round the n-tap ring and a metal cover on vss. Magic's extraction of this kit
+gives no well junction, so the extracted netlist would not carry the 0.15 pF on the tail (0.9 deg
+of Pt-black margin in the reviewer's model), and the reviewer asks for the junction in the
+benches. Our own cases add two more. With the well on the tail rf100k's loop also starts without
+its start-up device (473 us at ss_rbcs, 0 C, 3.0 V), so the start-up fault is caught by the start
+time alone on both chips. And our own 82 kOhm case (`tests/cases/rf82k.toml`) no longer sizes.
+Under B its drawn second stage misses the second-pole guard by 0.65 % at ss_rbcs, and with the
+guard held 3 % higher in the optimiser the search takes the bandwidth rows out of reach in place
+of the noise rows and draws a pair of 7236 um a side.
+
+We keep the well at vdd in this release, and the PSRR stretch row stays in `signoff/pending` with
+the figure of each attempt. The p-tap ring, the n-well spacing to the PMOS row's well (1.8 um
+between wells on different nets) and the junction's capacitance belong with the row cells of the
+whole layout, and the search for blocking rows must give the 82 kOhm case its noise rows under B
+before the change can be taken.
 
 ### Planted faults
 
@@ -383,8 +436,9 @@ prediction 20 deg too high would have passed the old comparison.
 ## Known weaknesses
 
 - The Pt-black PSRR of rf100k (47.6 to 47.7 dB) misses its stretch row of 50 dB. The pair's
-  n-well sits at vdd, and the pair that the noise at 60 C needs is wide. Tying the well to the
-  tail would change the plan's `tia_pair` and waits for review.
+  n-well sits at vdd, and the pair that the noise at 60 C needs is wide. The well on the tail
+  gives 86.7 dB (Supply rejection) and waits for the layout's rings and a repair of the search
+  for blocking rows.
 - The phase-margin model reads above the loop bench, on rf47k by more than the targets carry. The
   sizing's whole margin covers it, and with the wiring allowances and cap_bcs the least Pt-black
   margin is 58.4 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances. The
@@ -407,3 +461,7 @@ prediction 20 deg too high would have passed the old comparison.
 - The whole block is not laid out yet, so no row is held after extraction, and the wiring
   allowances are estimates.
 - An open or dry electrode is not a load of the specification, and no bench runs it.
+- The start-up bench solves its reference copy's operating point together with the unpowered
+  ramped copy. On the project's netlists it starts at every point of `make steps`, but in study
+  copies with a well junction hung on the tail it ended on a wrong reference at 6 (rf100k) and 8
+  (rf47k) of the 80 vertices, and solving the reference in a deck of its own mended that.
