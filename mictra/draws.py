@@ -105,29 +105,30 @@ def build(sizes, out, variants=VARIANTS):
     except (OSError, json.JSONDecodeError) as error:
         raise DrawsError(f"sizing output {sizes} can't be read: {error}") from None
     designs = {CLEAN: data} | {name: scaled(data, *rule) for name, rule in variants.items()}
+    return {name: draw(name, design, Path(out) / name) for name, design in designs.items()}
 
-    chips = {}
-    for name, design in designs.items():
-        folder = Path(out) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "tia.json"
-        path.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
-        try:
-            netlist.render(path, folder)
-        except record.RecordError as error:
-            raise DrawsError(f"{name}: {error}") from error
 
-        # signoff names the run tia-$chip and takes the schematics from build/$chip, and a
-        # name may hold no slash, so each design is reached through a link under build.
-        chip = chip_name(folder)
-        link = BUILD / chip
-        if link.is_symlink():
-            link.unlink()
-        elif link.exists():
-            raise DrawsError(f"{link} exists and is not a link")
-        link.symlink_to(os.path.relpath(folder.resolve(), BUILD.resolve()))
-        chips[name] = chip
-    return chips
+def draw(name, design, folder):
+    """One design written and netlisted into its folder; the chip name that reaches it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "tia.json"
+    path.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
+    try:
+        netlist.render(path, folder)
+    except record.RecordError as error:
+        raise DrawsError(f"{name}: {error}") from error
+
+    # signoff names the run tia-$chip and takes the schematics from build/$chip, and a
+    # name may hold no slash, so each design is reached through a link under build.
+    chip = chip_name(folder)
+    link = BUILD / chip
+    if link.is_symlink():
+        link.unlink()
+    elif link.exists():
+        raise DrawsError(f"{link} exists and is not a link")
+    link.symlink_to(os.path.relpath(folder.resolve(), BUILD.resolve()))
+    return chip
 
 
 # rows

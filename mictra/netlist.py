@@ -28,7 +28,6 @@ def _size(value, where):
 def check_grid(size):
     """Refuse any drawn size off the grid, naming the device. A MOS device is drawn as ng fingers
     of w/ng each, so the finger is what must lie on the grid."""
-    _size(size["size.pair.length_um"], "input pair length")
     data = size["data"]
     for name, device in data.get("devices", {}).items():
         fingers = device.get("ng") if isinstance(device, dict) else None

@@ -91,7 +91,7 @@ def check(data):
         raise RecordError(f"field 'size.rnet.order' = '{order}' must hold only R and B")
     if order.count("R") < 1 or order.count("B") < 1:
         raise RecordError("field 'size.rnet.order' needs at least one R and one B segment")
-    for name in ("size.rnet.segment_width_um", "size.rnet.segment_length_um"):
+    for name in ("size.pair.length_um", "size.rnet.segment_width_um", "size.rnet.segment_length_um"):
         if not on_grid(record[name]):
             raise RecordError(f"field '{name}' = {record[name]} is off the 5 nm grid")
     return record

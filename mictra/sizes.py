@@ -99,13 +99,12 @@ def predicted(evaluation, state):
 def size(spec, tables_folder=TABLES, limits=LIMITS, found=None):
     """The sizing output of a spec file, as a dict ready for JSON, from a stored optimum where
     one is given and from a fresh optimisation otherwise."""
-    if found is None:
-        found, state = optimum(spec, tables_folder, limits)
-        x, run = np.array(found["x"]), found["optimiser"]
-    else:
-        with one_thread():
-            state, x, run = resume(spec, found, tables_folder, limits)
     with one_thread():
+        if found is None:
+            found, state = optimum(spec, tables_folder, limits)
+            x, run = np.array(found["x"]), found["optimiser"]
+        else:
+            state, x, run = resume(spec, found, tables_folder, limits)
         design = drawn(design_from(to_physical(x), state))
         evaluation = evaluate(design, state, exact=True)
 

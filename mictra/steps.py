@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from mictra import compare, draws, netlist, read_toml, record, spice, tia
+from mictra import compare, draws, read_toml, record, spice, tia
 
 REPO = draws.REPO
 BUILD = draws.BUILD
@@ -158,18 +158,6 @@ def moved(data, quantity, steps):
     return data, ", ".join(changes)
 
 
-def link(folder):
-    """The chip name that reaches a design's folder through a link under build; signoff takes no slash."""
-    chip = draws.chip_name(folder)
-    path = BUILD / chip
-    if path.is_symlink():
-        path.unlink()
-    elif path.exists():
-        raise StepsError(f"{path} exists and is not a link")
-    path.symlink_to(os.path.relpath(Path(folder).resolve(), BUILD.resolve()))
-    return chip
-
-
 def build(data, out):
     """The clean design and every one-step variant, netlisted into out/NAME: ({name: Design}, {name: reason})."""
     variants, unreachable = {CLEAN: (data, "", "", "")}, {}
@@ -185,15 +173,11 @@ def build(data, out):
 
     designs = {}
     for name, (design, quantity, direction, change) in variants.items():
-        folder = Path(out) / name
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / "tia.json"
-        path.write_text(json.dumps(design, indent=1, sort_keys=True) + "\n")
         try:
-            netlist.render(path, folder)
-        except record.RecordError as error:
-            raise StepsError(f"{name}: {error}") from error
-        designs[name] = Design(name, link(folder), quantity, direction, change)
+            chip = draws.draw(name, design, Path(out) / name)
+        except draws.DrawsError as error:
+            raise StepsError(str(error)) from error
+        designs[name] = Design(name, chip, quantity, direction, change)
     return designs, unreachable
 
 

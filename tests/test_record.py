@@ -86,3 +86,9 @@ def test_finger_width_limit(tmp_path):
 def test_finger_width_off_grid_fails(tmp_path):
     with pytest.raises(RecordError, match="field 'size.pair.fingers'"):
         load(spec_with(tmp_path, ("fingers = 8", "fingers = 7")))
+
+
+def test_pair_length_off_grid_fails(tmp_path):
+    load(spec_with(tmp_path, ("length_um = 1.0", "length_um = 1.005")))
+    with pytest.raises(RecordError, match="field 'size.pair.length_um' = 1.002 is off the 5 nm grid"):
+        load(spec_with(tmp_path, ("length_um = 1.0", "length_um = 1.002")))

@@ -6,7 +6,7 @@ import re
 import pytest
 
 from helpers import ROOT
-from mictra import cli, record, steps
+from mictra import cli, draws, record, steps
 from mictra.steps import Result, StepsError
 
 CASES = ROOT / "tests" / "cases" / "steps"
@@ -129,7 +129,9 @@ def changed_instances(quantity, clean):
 
 
 def test_every_variant_netlists_one_change_with_each_finger_on_the_grid(tmp_path, monkeypatch):
-    monkeypatch.setattr(steps, "link", lambda folder: folder.name)
+    # each design's link goes beside the variants' folder in place of the build folder
+    monkeypatch.setattr(draws, "BUILD", tmp_path)
+    tmp_path = tmp_path / "variants"
     designs, unreachable = steps.build(SIZES, tmp_path)
     assert list(unreachable) == ["start_pull-w-down"]
     assert len(designs) == 1 + 2 * len(steps.quantities(SIZES)) - 1

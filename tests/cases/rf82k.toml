@@ -1,4 +1,4 @@
-# A held-out chip: 82 kOhm feedback into 5 pF, whose noise rows miss only over the operating range
+# A chip of our own: 82 kOhm feedback into 5 pF, whose noise rows miss only over the operating range
 chip = "rf82k"
 kit = "ihp-sg13g2"
 rf_ohm = 82e3
