@@ -12,7 +12,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OPENBLAS_CORETYPE := Haswell
 
 SIZES := $(BUILD)/tia.json
-CELLS := tia_pair tia_rnet
+# the row cells, bottom to top of the block's stack
+CELLS := tia_pair tia_prow tia_nrow tia_rnet tia_caps
 GDS := $(CELLS:%=$(BUILD)/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/%.spice) $(BUILD)/tia.spice
 
@@ -88,7 +89,7 @@ $(OPTIMUM): $(SPEC) $(SIZING_SOURCES) $(SIZING_TABLES) | $(STAMP)
 $(SIZES): $(OPTIMUM) mictra/sizes.py mictra/record.py | $(STAMP)
 	$(PYTHON) -m mictra size $(SPEC) --optimum $(OPTIMUM) --out $@
 
-$(NETLISTS) &: $(SIZES) templates/tia.spice.j2 templates/tia_pair.spice.j2 templates/tia_rnet.spice.j2 \
+$(NETLISTS) &: $(SIZES) templates/tia.spice.j2 templates/devices.j2 $(CELLS:%=templates/%.spice.j2) \
 		mictra/netlist.py mictra/record.py | $(STAMP)
 	$(PYTHON) -m mictra netlist $< --out $(BUILD)
 

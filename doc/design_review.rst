@@ -3,7 +3,7 @@ Design review
 
 The plan for the TIA and the temperature monitor went through one round of design review, held before any design work. The reviewers had no part in the plan and got only the requirements and the plan. They worked concrete cases with the kit's models in ngspice and found nine faults. The numbers in the first table are theirs, from the Design review of the architecture. Parts of the plan are named by section of the Mictra architecture.
 
-So far the project holds the gm/ID tables, the electrode loads, the sizing of both chips, the TIA's schematic with its benches and its run over the operating range, and two layout cells, the PMOS input pair ``tia_pair`` and the rppd resistor array ``tia_rnet``. The whole block is not laid out yet, so every figure below is a schematic figure. Where a covering test or run is not built yet, the table names the part of the plan that brings it.
+So far the project holds the gm/ID tables, the electrode loads, the sizing of both chips, the TIA's schematic with its benches and its run over the operating range, the block's five row cells (the input pair ``tia_pair``, the PMOS row ``tia_prow``, the NMOS row ``tia_nrow``, the resistor array ``tia_rnet`` with Rz, and the capacitors ``tia_caps``), each signed off on its own, and the channel router that joins them. The whole block is not laid out yet, so every figure below is a schematic figure. Where a covering test or run is not built yet, the table names the part of the plan that brings it.
 
 Findings of the first review
 ----------------------------
@@ -61,7 +61,7 @@ Findings of the first review
      - The kit's ntap1 and ptap1 cells draw Metal1 over the whole tap, so a closed guard ring is a Metal1 loop. All five pair nets cross the ring, and a Metal1 drop shorts to vdd or vss. The cmim plates sit on Metal5 and TopMetal1, above the router's Metal3.
      - medium
      - Horizontal tracks on Metal2, vertical drops on Metal3, and Metal1 only inside a row under a via stack. Rails and rings are blockages, and the pin model reaches TopMetal1 through via stacks.
-     - Partly. ``tia_pair`` keeps Metal1 inside its row and takes every net across the n-tap ring on Metal2, and a pytest test reads the drawn pair's GDS back. The router's own test and the via stacks to the cmim come with the channel router (section Layout), not built yet.
+     - Partly. Every row cell keeps Metal1 inside its ring (``tia_caps`` has none) and brings its nets to its edges on Metal3, and each cell's tests hold that. ``tests/test_router.py`` asserts that the router's output holds no Metal1, on every case it routes, and that its via stacks from Metal3 to Metal5 and TopMetal1 enclose every via and meet each metal's least area. ``tia_caps`` reaches both plates of each cmim through via stacks. Rails and straps as blockages are tested on synthetic channels; the block's straps come with the top cell.
 
 Cases from a second review
 --------------------------
@@ -81,7 +81,7 @@ A second review read the plan and the specification and simulated nothing. It ra
      - No TIA bench checks that the self-biased loop starts. Every bench starts from a DC operating point, which can find the conducting state of the beta multiplier even when the start-up branch fails. The temperature monitor has a start-up bench and the TIA has none.
      - high
      - A TIA transient bench ramps vdd from 0 V with every node at 0, slowly enough that coupling through device capacitance cannot start the loop. It runs at every corner, at 0 and 60 C and 3.0 V, and fails unless the supply current and v(out) reach their operating-point values.
-     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off it reads 0 at ss_rbcs, 0 C and 3.0 V on rf100k, and the sign-off run's faults check plants that patch and sees the row fail. On rf47k the loop leaves its zero-current state without the start-up device at all 16 points, so that fault is a listed miss there.
+     - Yes on the schematic. The start-up bench ramps vdd with every node at 0 at every corner, at 0 and 60 C and 3.0 V, and holds the row ``startup`` of our own. With the start-up device tied off the loop of either chip leaves its zero-current state at all 16 points, late (276.7 us on rf100k and 248.9 us on rf47k at ss_rbcs, 0 C, 3.0 V), so the row ``start_time`` of our own catches that patch in the sign-off run's faults check, and the start-up row's entry is a listed miss on both chips.
    * - 2
      - The crossings run only the shortest bench, which can't see bandwidth, stability or noise. A design at the GBW floor at ff_rwcs loses GBW to the larger Cc of cap_wcs, and at mos_ss with res_wcs and cap_wcs its gold bandwidth falls below the 1 MHz row.
      - medium
@@ -329,6 +329,11 @@ from the tables above, and those whose parts are not built yet join this table w
      - high
      - Every bench at every vertex of the operating range (80), and an operating-point bench that prints each device's vds - vdsat. The sizing reads tables at 0 and 60 C and holds the supply, the noise and every margin at the ends of the range. The binding cases stay in CI as rows and a corner of our own: ``sat_margin`` (at least 50 mV), the noise rows again over the range, start-up at 3.6 V as well as 3.0 V, and the corner ff_rbcs.
      - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 108.1 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.
+   * - 39
+     - Rows that can't all be neighbours. The pair shares the tail with the PMOS row and first_a and first_b with the NMOS row, and the PMOS and NMOS rows share the bias, start-up and output nets. No stacking order makes all three pairs neighbours, so at least three nets cross a row where they have no pin, and a router that works one channel at a time leaves them open in LVS.
+     - high
+     - Every row cell keeps Metal3 lanes free across it and brings its nets to its top or bottom edge on Metal3. A net that spans rows is split into one subnet per channel, joined by feedthroughs on those lanes, and the pair's row sits at one end of the stack.
+     - Partly. ``tests/test_router.py`` routes three rows that all share nets with a feedthrough across the middle row, whose pins appear on both edges of that row. ``tests/test_stack.py`` reads the five drawn rows of rf100k and routes them as the block's stack. Each row cell's tests hold its pins to its edges and count its free lanes. LVS of the whole block comes with the top cell ``tia``, not built yet.
 
 Findings of the fault and offset review
 ---------------------------------------

@@ -1,6 +1,5 @@
 """Schematics rendered from the jinja2 templates and a chip's spec file or sizing output."""
 
-import math
 from pathlib import Path
 
 import jinja2
@@ -8,37 +7,15 @@ import jinja2
 from mictra import record
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-CELLS = ("tia_pair", "tia_rnet")
+# a spec file draws the pair alone; a sizing output draws every row and the whole TIA
+SPEC_CELLS = ("tia_pair",)
+SIZED_CELLS = ("tia_pair", "tia_rnet", "tia_prow", "tia_nrow", "tia_caps", "tia")
 WHOLE = ("devices", "passives")
 
 
 def _number(value):
     """A size in um, written exactly to the 5 nm grid that every drawn size lies on."""
     return f"{round(value, 3):.3f}".rstrip("0").rstrip(".")
-
-
-def _size(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise record.RecordError(f"{where} must be a positive number, not {value!r}")
-    if not record.on_grid(value):
-        raise record.RecordError(f"{where} = {value:.6g} um is off the kit's {record.GRID_UM * 1e3:g} nm grid")
-    return value
-
-
-def check_grid(size):
-    """Refuse any drawn size off the grid, naming the device. A MOS device is drawn as ng fingers
-    of w/ng each, so the finger is what must lie on the grid."""
-    data = size["data"]
-    for name, device in data.get("devices", {}).items():
-        fingers = device.get("ng") if isinstance(device, dict) else None
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise record.RecordError(f"device {name}: ng must be a whole number of at least 1, not {fingers!r}")
-        width = _size(device.get("w_um"), f"device {name}: w")
-        _size(width / fingers, f"device {name}: finger width w/ng")
-        _size(device.get("l_um"), f"device {name}: l")
-    for name, part in data.get("passives", {}).items():
-        for key in ("w_um", "l_um"):
-            _size(part.get(key) if isinstance(part, dict) else None, f"{name}: {key.removesuffix('_um')}")
 
 
 def cell_values(size):
@@ -64,7 +41,7 @@ def render(spec_path, out_dir):
         keep_trailing_newline=True)
     environment.filters["number"] = _number
     values = cell_values(size)
-    cells = list(CELLS)
+    cells = SPEC_CELLS
 
     # A sizing output always draws the whole TIA, so a missing part stops it before anything is written.
     if Path(spec_path).suffix == ".json":
@@ -75,8 +52,8 @@ def render(spec_path, out_dir):
             if not isinstance(data[name], dict):
                 raise record.RecordError(f"spec file {spec_path}: field '{name}' must be a table, not {data[name]!r}")
             values[name] = data[name]
-        check_grid(size)
-        cells.append("tia")
+        record.check_drawn(data)
+        cells = SIZED_CELLS
 
     texts = {}
     for cell in cells:

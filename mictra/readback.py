@@ -4,16 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-}
+from mictra.layers import subset
+
+LAYERS = subset("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2", "Metal2.pin", "Via2", "Metal3",
+                "Metal3.pin")
 ROLES = {"gate_a": "A", "gate_b": "B", "vdd": "D"}
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -49,7 +43,7 @@ def device_order(path):
     """Roles of the row's devices from left to right, such as 'DABBAD'."""
     layout, top = _read(path)
 
-    # gate nets from poly up to the Metal2 labels
+    # gate nets from poly up to the labels on the pins
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for name, (number, datatype) in LAYERS.items():
@@ -58,13 +52,14 @@ def device_order(path):
             layers[name] = netlist.make_text_layer(index, name)
         else:
             layers[name] = netlist.make_polygon_layer(index, name)
-    chain = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2"]
+    chain = ["GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3"]
     for name in chain:
         netlist.connect(layers[name])
     for lower, upper in zip(chain, chain[1:]):
         netlist.connect(layers[lower], layers[upper])
     netlist.connect(layers["Metal1"], layers["Metal1.pin"])
     netlist.connect(layers["Metal2"], layers["Metal2.pin"])
+    netlist.connect(layers["Metal3"], layers["Metal3.pin"])
     netlist.extract_netlist()
 
     gates = layers["GatPoly"] & layers["Activ"]

@@ -61,6 +61,11 @@ def _check_field(data, dotted, kind, least, greatest):
     return value
 
 
+def field(data, dotted, kind, least=None, greatest=None):
+    """One field of a spec file or sizing output, checked for presence, type and range."""
+    return _check_field(data, dotted, kind, least, greatest)
+
+
 def on_grid(value_um):
     return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
 
@@ -95,6 +100,68 @@ def check(data):
         if not on_grid(record[name]):
             raise RecordError(f"field '{name}' = {record[name]} is off the 5 nm grid")
     return record
+
+
+def _size(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise RecordError(f"{where} must be a positive number, not {value!r}")
+    if not on_grid(value):
+        raise RecordError(f"{where} = {value:.6g} um is off the kit's {GRID_UM * 1e3:g} nm grid")
+    return value
+
+
+def device(data, name):
+    """One device of a sizing output, checked, with the size of each drawn unit and finger.
+
+    A MOS device is drawn as `units` equal devices of ng/units fingers of w/ng each, so the finger
+    is what must lie on the grid."""
+    where = f"device {name}"
+    devices = data.get("devices")
+    if not isinstance(devices, dict) or name not in devices:
+        raise RecordError(f"missing field 'devices.{name}'")
+    entry = devices[name]
+    model = entry.get("model") if isinstance(entry, dict) else None
+    if not isinstance(model, str) or not model:
+        raise RecordError(f"{where}: model must be a name, not {model!r}")
+    fingers = _count(entry, "ng", where)
+    units = _count(entry, "units", where)
+    if fingers % units:
+        raise RecordError(f"{where}: ng = {fingers} is not a whole number of fingers in each of its {units} units")
+    width = _size(entry.get("w_um"), f"{where}: w")
+    finger = _size(width / fingers, f"{where}: finger width w/ng")
+    length = _size(entry.get("l_um"), f"{where}: l")
+    return {"model": model, "w_um": width, "l_um": length, "ng": fingers, "units": units,
+            "unit_w_um": round(width / units, 6), "unit_ng": fingers // units, "finger_um": round(finger, 6)}
+
+
+def passive(data, name):
+    """One passive of a sizing output, checked: w_um, l_um and, for Rz, its segments."""
+    passives = data.get("passives")
+    if not isinstance(passives, dict) or name not in passives:
+        raise RecordError(f"missing field 'passives.{name}'")
+    part = passives[name]
+    checked = {key: _size(part.get(key) if isinstance(part, dict) else None, f"{name}: {key.removesuffix('_um')}")
+               for key in ("w_um", "l_um")}
+    if name == "rz":
+        checked["segments"] = _count(part, "segments", name)
+    return checked
+
+
+def check_drawn(data):
+    """Refuse any device or passive of a sizing output that can't be drawn, naming it."""
+    for name in data.get("devices", {}):
+        device(data, name)
+    for name in data.get("passives", {}):
+        passive(data, name)
+    passive(data, "rz")
+
+
+def _count(part, key, where):
+    value = part.get(key) if isinstance(part, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise RecordError(f"{where}: {key} must be a whole number of at least 1, not {value!r}")
+    return value
+
 
 
 def locked_rows(path=LIMITS):

@@ -16,39 +16,53 @@ from mictra.tia import (BIAS_K, BIAS_NMOS_LENGTH_UM, BIAS_PMOS_LENGTH_UM, CORNER
                         TABLES, WORST_RES, WORST_TEMP_C, WORST_VDD, SizingError, _fingers, area_parts, design_from,
                         drawn, evaluate, failures, one_thread, optimum, resume, row_values, significant, spec_name,
                         to_physical, worst_case)
+from mictra.tia import BIAS_PMOS_UNITS, MIRROR_UNITS, RPPD_MIN_LENGTH_UM, snap, unit_fingers
 
 
-def device_record(model_name, width_um, length_um, fingers):
-    return {"model": model_name, "w_um": round(width_um, 3), "l_um": round(length_um, 3), "ng": int(fingers)}
+def device_record(model_name, width_um, length_um, fingers, units=1):
+    """A device drawn as `units` equal devices side by side, each of w/units and ng/units."""
+    return {"model": model_name, "w_um": round(width_um, 3), "l_um": round(length_um, 3), "ng": int(fingers),
+            "units": int(units)}
 
 
 def devices(design, fixed):
     nmos, pmos = "sg13_hv_nmos", "sg13_hv_pmos"
     return {
-        "mirror": device_record(nmos, design.mirror_width_um, design.mirror_length_um, _fingers(design.mirror_width_um)),
+        "mirror": device_record(nmos, design.mirror_width_um, design.mirror_length_um,
+                                unit_fingers(design.mirror_width_um, MIRROR_UNITS), MIRROR_UNITS),
         "tail": device_record(pmos, design.tail_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.tail_width_um)),
         "second": device_record(nmos, design.second_width_um, design.second_length_um, _fingers(design.second_width_um)),
         "load": device_record(pmos, design.load_width_um, BIAS_PMOS_LENGTH_UM, _fingers(design.load_width_um)),
         "bias_unit": device_record(nmos, fixed.unit_width_um, BIAS_NMOS_LENGTH_UM, _fingers(fixed.unit_width_um)),
         "bias_k": device_record(nmos, BIAS_K * fixed.unit_width_um, BIAS_NMOS_LENGTH_UM,
-                                BIAS_K * _fingers(fixed.unit_width_um)),
-        "bias_pmos": device_record(pmos, fixed.pmos_width_um, BIAS_PMOS_LENGTH_UM, _fingers(fixed.pmos_width_um)),
+                                BIAS_K * _fingers(fixed.unit_width_um), BIAS_K),
+        "bias_pmos": device_record(pmos, fixed.pmos_width_um, BIAS_PMOS_LENGTH_UM,
+                                   unit_fingers(fixed.pmos_width_um, BIAS_PMOS_UNITS), BIAS_PMOS_UNITS),
         "start_pull": device_record(pmos, START_PULL_WIDTH_UM, START_PULL_LENGTH_UM, 1),
         "start_sense": device_record(nmos, fixed.sense_width_um, START_SENSE_LENGTH_UM, _fingers(fixed.sense_width_um)),
         "start_kick": device_record(nmos, START_KICK[0], START_KICK[1], 1),
     }
 
 
-def passives(design, kit):
+def passives(design, kit, segment_length_um):
     def capacitor(side):
         return {"w_um": side, "l_um": side, "c_pf": significant(kit.cmim.capacitance(side, side) * 1e12)}
 
     return {
         "cc": capacitor(design.cc_side_um),
         "cf": capacitor(design.cf_side_um),
-        "rz": {"w_um": RZ_WIDTH_UM, "l_um": design.rz_length_um,
-               "r_ohm": significant(kit.rppd.resistance(RZ_WIDTH_UM, design.rz_length_um))},
+        "rz": zero_resistor(design.rz_length_um, kit, segment_length_um),
     }
+
+
+def zero_resistor(length_um, kit, segment_length_um):
+    """Rz as a series chain of segments no longer than the resistor array's, with the resistance of
+    one device of the sized length at 27 C."""
+    count = max(1, math.ceil(length_um / segment_length_um - 1e-9))
+    resistance = kit.rppd.resistance(RZ_WIDTH_UM, length_um)
+    segment = length_um if count == 1 else snap(kit.rppd.length(resistance / count, RZ_WIDTH_UM), RPPD_MIN_LENGTH_UM)
+    return {"w_um": RZ_WIDTH_UM, "l_um": segment, "segments": count,
+            "r_ohm": significant(count * kit.rppd.resistance(RZ_WIDTH_UM, segment))}
 
 
 def circuit_record(operation, circuit, chip, context):
@@ -137,7 +151,7 @@ def size(spec, tables_folder=TABLES, limits=LIMITS, found=None):
                      "order": fixed.order},
         },
         "devices": devices(design, fixed),
-        "passives": passives(design, kit),
+        "passives": passives(design, kit, fixed.segment_length_um),
         "bias": {"k": BIAS_K, "current_ua": significant(state.contexts["tt"].bias.k * 1e6),
                  "segments": fixed.bias_segments},
         "predicted": predicted(evaluation, state),

@@ -52,6 +52,10 @@ RANGE_VDDS = (3.0, 3.6)
 
 # bias branch
 BIAS_K = 8
+
+# the matched pairs of the rows are drawn as two units a side, interleaved
+MIRROR_UNITS = 2
+BIAS_PMOS_UNITS = 2
 BIAS_TARGET_A = 2e-6
 BIAS_NMOS_LENGTH_UM = 2.0
 BIAS_NMOS_GMID = 20.0
@@ -448,7 +452,7 @@ def design_fixed(chip, kit, tables):
     pmos = pch.at_gmid(BIAS_PMOS_GMID, length_um=BIAS_PMOS_LENGTH_UM, vds=1.0, vsb=0.0, quantities=("ID",))
     fixed = Fixed(segment, bias_segments, interleave(chip.rf_segments, bias_segments),
                   drawn_width(estimate / unit["ID"] * nch.width_um),
-                  drawn_width(estimate / pmos["ID"] * pch.width_um), 0.0)
+                  drawn_units(estimate / pmos["ID"] * pch.width_um, BIAS_PMOS_UNITS), 0.0)
 
     # the sense device holds kick low against the pull-up with margin at the weakest corner
     pull = max(start_current(tables[mos]["pch"], WORST_VDD) for mos, _ in CORNERS.values())
@@ -690,6 +694,15 @@ def drawn_width(width_um):
     while _fingers(count * finger) != count:
         finger = round(finger + GRID_UM, 3)
     return round(count * finger, 3)
+
+
+def drawn_units(width_um, units):
+    """Total width of a device drawn as equal units side by side, each on the grid."""
+    return round(units * drawn_width(width_um / units), 3)
+
+
+def unit_fingers(width_um, units):
+    return units * _fingers(width_um / units)
 
 
 # figures
@@ -1000,7 +1013,8 @@ def drawn(design):
     return Design(
         pair_width_um=round(2 * fingers * finger, 3), pair_length_um=snap(design.pair_length_um),
         pair_fingers=fingers,
-        mirror_width_um=width(design.mirror_width_um), mirror_length_um=snap(design.mirror_length_um),
+        mirror_width_um=drawn_units(design.mirror_width_um, MIRROR_UNITS),
+        mirror_length_um=snap(design.mirror_length_um),
         second_width_um=width(design.second_width_um), second_length_um=snap(design.second_length_um),
         tail_width_um=width(design.tail_width_um), load_width_um=width(design.load_width_um),
         cc_side_um=snap(design.cc_side_um, CMIM_MIN_SIDE_UM), cf_side_um=snap(design.cf_side_um, CMIM_MIN_SIDE_UM),

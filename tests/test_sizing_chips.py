@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from mictra import netlist, record, sizes, tia
+from mictra import netlist, record, sizes, sizing_kit, tia
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = ROOT / "specs"
@@ -76,11 +76,25 @@ def test_sizes_are_a_valid_record_and_render_the_whole_tia(rf47k, tmp_path):
     checked = record.load(path)
     assert checked["size.pair.width_um"] == rf47k["size"]["pair"]["width_um"]
     written = {item.name: item for item in netlist.render(path, tmp_path / "out")}
-    assert set(written) == {"tia_pair.spice", "tia_rnet.spice", "tia.spice"}
+    assert set(written) == {f"{cell}.spice" for cell in netlist.SIZED_CELLS}
     text = written["tia.spice"].read_text()
     mirror = rf47k["devices"]["mirror"]
-    assert f"w={mirror['w_um']:.6g}u l={mirror['l_um']:.6g}u" in text
+    assert f"w={mirror['w_um'] / mirror['units']:.6g}u l={mirror['l_um']:.6g}u" in text
+    assert text.count("\nXmirror_a") == mirror["units"] == 2
+    assert text.count("\nXRZ") == rf47k["passives"]["rz"]["segments"]
     assert text.count("\nXRB") == rf47k["bias"]["segments"] == rf47k["size"]["rnet"]["order"].count("B")
+
+
+@pytest.mark.parametrize("length, count", [(48.38, 1), (48.385, 2), (115.235, 3)])
+def test_rz_chain_has_the_resistance_of_one_device(length, count):
+    kit = sizing_kit.read()
+    chain = sizes.zero_resistor(length, kit, 48.38)
+    assert chain["segments"] == count and chain["l_um"] <= 48.38
+    single = kit.rppd.resistance(chain["w_um"], length)
+    assert chain["r_ohm"] == pytest.approx(single, rel=2e-4)
+
+    # each extra segment adds two heads, so equal lengths alone would read high
+    assert count == 1 or count * kit.rppd.resistance(chain["w_um"], length / count) > single * (1 + 2e-4)
 
 
 @pytest.fixture(scope="module")
@@ -93,6 +107,13 @@ def test_the_same_spec_gives_the_same_sizes(rf100k):
     built = ROOT / "build" / "rf100k" / "tia.json"
     assert built.is_file(), f"no {built}; run make first"
     assert json.dumps(rf100k, indent=1, sort_keys=True) + "\n" == built.read_text()
+
+
+# the row cells' tests draw from these copies, so they must stay the sizing of today
+@pytest.mark.parametrize("chip", ["rf100k", "rf47k"])
+def test_the_rows_case_is_the_sizing_of_today(chip, request):
+    case = ROOT / "tests" / "cases" / "rows" / f"tia-{chip}.json"
+    assert json.dumps(request.getfixturevalue(chip), indent=1, sort_keys=True) + "\n" == case.read_text()
 
 
 def test_rf100k_gives_way_only_on_the_pt_black_psrr_stretch_row(rf100k):

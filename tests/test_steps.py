@@ -121,10 +121,15 @@ def changed_instances(quantity, clean):
     """The instances of the whole TIA's netlist that a move of the quantity may change."""
     pair = {"XA1", "XA2", "XB1", "XB2", "XD1", "XD2"}
     rnet = {line.split()[0] for line in clean if line.startswith(("XRF", "XRB"))} | {"XD1", "XD2"}
-    mirror = {"Xmirror_a", "Xmirror_b"}
+    rz = {line.split()[0] for line in clean if line.startswith("XRZ")}
+    bias_k = {line.split()[0] for line in clean if line.startswith("Xbias_k")}
+
+    # each row's dummies are one finger of the mirror (NMOS row) or of the bias pmos (PMOS row)
+    mirror = {"Xmirror_a1", "Xmirror_b1", "Xdummy1", "Xdummy2"}
     known = {"pair-w": pair, "pair-l": pair, "mirror-w": mirror, "mirror-l": mirror,
-             "bias_pmos-w": {"Xbias_diode", "Xbias_mirror"}, "start_pull-w": {"Xstart_pull_a", "Xstart_pull_b"},
-             "cc-side": {"Xcc"}, "cf-side": {"Xcf"}, "rz-l": {"Xrz"}, "rnet-l": rnet}
+             "bias_pmos-w": {"Xbias_diode1", "Xbias_mirror1", "Xdummy1", "Xdummy2"},
+             "start_pull-w": {"Xstart_pull_a", "Xstart_pull_b"}, "bias_k-w": bias_k,
+             "cc-side": {"Xcc"}, "cf-side": {"Xcf"}, "rz-l": rz, "rnet-l": rnet}
     return known.get(quantity, {f"X{quantity.rpartition('-')[0]}"})
 
 

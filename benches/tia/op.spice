@@ -15,18 +15,19 @@ cload out 0 2p
 set num_threads=1
 op
 
-* PSP reports the pmos in nmos terms, so vds - vdss is the margin of either device
+* PSP reports the pmos in nmos terms, so vds - vdss is the margin of either device. A device drawn
+* as equal units is read at its first unit, since every unit sits at the same point.
 let margin_pair_a_mv = (@n.xtia.xpair.xa1.nsg13_hv_pmos[vds] - @n.xtia.xpair.xa1.nsg13_hv_pmos[vdss]) * 1e3
 let margin_pair_b_mv = (@n.xtia.xpair.xb1.nsg13_hv_pmos[vds] - @n.xtia.xpair.xb1.nsg13_hv_pmos[vdss]) * 1e3
-let margin_mirror_a_mv = (@n.xtia.xmirror_a.nsg13_hv_nmos[vds] - @n.xtia.xmirror_a.nsg13_hv_nmos[vdss]) * 1e3
-let margin_mirror_b_mv = (@n.xtia.xmirror_b.nsg13_hv_nmos[vds] - @n.xtia.xmirror_b.nsg13_hv_nmos[vdss]) * 1e3
-let margin_tail_mv = (@n.xtia.xtail.nsg13_hv_pmos[vds] - @n.xtia.xtail.nsg13_hv_pmos[vdss]) * 1e3
-let margin_second_mv = (@n.xtia.xsecond.nsg13_hv_nmos[vds] - @n.xtia.xsecond.nsg13_hv_nmos[vdss]) * 1e3
-let margin_load_mv = (@n.xtia.xload.nsg13_hv_pmos[vds] - @n.xtia.xload.nsg13_hv_pmos[vdss]) * 1e3
-let margin_bias_unit_mv = (@n.xtia.xbias_unit.nsg13_hv_nmos[vds] - @n.xtia.xbias_unit.nsg13_hv_nmos[vdss]) * 1e3
-let margin_bias_k_mv = (@n.xtia.xbias_k.nsg13_hv_nmos[vds] - @n.xtia.xbias_k.nsg13_hv_nmos[vdss]) * 1e3
-let margin_bias_diode_mv = (@n.xtia.xbias_diode.nsg13_hv_pmos[vds] - @n.xtia.xbias_diode.nsg13_hv_pmos[vdss]) * 1e3
-let margin_bias_mirror_mv = (@n.xtia.xbias_mirror.nsg13_hv_pmos[vds] - @n.xtia.xbias_mirror.nsg13_hv_pmos[vdss]) * 1e3
+let margin_mirror_a_mv = (@n.xtia.xnrow.xmirror_a1.nsg13_hv_nmos[vds] - @n.xtia.xnrow.xmirror_a1.nsg13_hv_nmos[vdss]) * 1e3
+let margin_mirror_b_mv = (@n.xtia.xnrow.xmirror_b1.nsg13_hv_nmos[vds] - @n.xtia.xnrow.xmirror_b1.nsg13_hv_nmos[vdss]) * 1e3
+let margin_tail_mv = (@n.xtia.xprow.xtail.nsg13_hv_pmos[vds] - @n.xtia.xprow.xtail.nsg13_hv_pmos[vdss]) * 1e3
+let margin_second_mv = (@n.xtia.xnrow.xsecond.nsg13_hv_nmos[vds] - @n.xtia.xnrow.xsecond.nsg13_hv_nmos[vdss]) * 1e3
+let margin_load_mv = (@n.xtia.xprow.xload.nsg13_hv_pmos[vds] - @n.xtia.xprow.xload.nsg13_hv_pmos[vdss]) * 1e3
+let margin_bias_unit_mv = (@n.xtia.xnrow.xbias_unit.nsg13_hv_nmos[vds] - @n.xtia.xnrow.xbias_unit.nsg13_hv_nmos[vdss]) * 1e3
+let margin_bias_k_mv = (@n.xtia.xnrow.xbias_k1.nsg13_hv_nmos[vds] - @n.xtia.xnrow.xbias_k1.nsg13_hv_nmos[vdss]) * 1e3
+let margin_bias_diode_mv = (@n.xtia.xprow.xbias_diode1.nsg13_hv_pmos[vds] - @n.xtia.xprow.xbias_diode1.nsg13_hv_pmos[vdss]) * 1e3
+let margin_bias_mirror_mv = (@n.xtia.xprow.xbias_mirror1.nsg13_hv_pmos[vds] - @n.xtia.xprow.xbias_mirror1.nsg13_hv_pmos[vdss]) * 1e3
 print margin_pair_a_mv margin_pair_b_mv margin_mirror_a_mv margin_mirror_b_mv margin_tail_mv margin_second_mv
 print margin_load_mv margin_bias_unit_mv margin_bias_k_mv margin_bias_diode_mv margin_bias_mirror_mv
 
@@ -49,8 +50,8 @@ let idd_ua = -i(vdd) * 1e6
 print sat_margin_mv vos_systematic_mv idd_ua
 
 * start-up kick left conducting: its current flows from pbias into nbias, beside the unit branch
-let kick_vgs_mv = @n.xtia.xstart_kick.nsg13_hv_nmos[vgs] * 1e3
-let kick_share_pct = 100 * abs(@n.xtia.xstart_kick.nsg13_hv_nmos[ids] / @n.xtia.xbias_unit.nsg13_hv_nmos[ids])
+let kick_vgs_mv = @n.xtia.xnrow.xstart_kick.nsg13_hv_nmos[vgs] * 1e3
+let kick_share_pct = 100 * abs(@n.xtia.xnrow.xstart_kick.nsg13_hv_nmos[ids] / @n.xtia.xnrow.xbias_unit.nsg13_hv_nmos[ids])
 print kick_vgs_mv kick_share_pct
 .endc
 .end

@@ -7,15 +7,19 @@ resistive-feedback TIA around a two-stage Miller op-amp. Beside it sits a PTAT t
 monitor built on npn13G2.
 
 The TIA is sized for both chips and simulated as a schematic at every corner and at every
-vertex of the operating range (`doc/tia.md`, `doc/crossings.md`). Two of its cells are drawn
-and signed off for DRC, LVS and extraction. The gm/ID tables of the hv MOS devices are built at
+vertex of the operating range (`doc/tia.md`, `doc/crossings.md`). Its five row cells are drawn
+and signed off for DRC, LVS and extraction, and our own channel router (`layout/router.py`)
+routes a stack of them; the top cell that joins them is not built yet. The gm/ID tables of the hv MOS devices are built at
 0, 27 and 60 C and held to direct operating points (`doc/gmid.md`), and the two electrode loads
 are fitted to the reference papers (`doc/electrode.md`).
 
 | cell | what it is | ports |
 |---|---|---|
 | `tia_pair` | PMOS input pair (sg13_hv_pmos), drawn A B B A with a dummy at each end, in one n-well inside a closed n-tap guard ring | gate_a, gate_b, drain_a, drain_b, tail, vdd |
-| `tia_rnet` | Rf and the bias resistor as interleaved rppd segments with a dummy at each end, in a closed p-tap guard ring | vin, fb, bias, vss |
+| `tia_prow` | PMOS row: the bias mirror's devices interleaved, tail, load and the start-up pull-ups, a dummy at each end, in an n-well inside an n-tap ring | pbias, nbias, tail, out, kick, vdd, vss |
+| `tia_nrow` | NMOS row: the first stage's mirror A B B A with dummies, second stage, the bias unit among the K units of the beta multiplier, start-up sense and kick, inside a p-tap ring | first_a, first_b, out, nbias, pbias, source_k, kick, vss |
+| `tia_rnet` | Rf and the bias resistor as interleaved rppd segments with a dummy at each end, and Rz, in a closed p-tap guard ring | vin, fb, bias, first_b, comp, vss |
+| `tia_caps` | Cc and Cf as cmim, each bottom plate on its driven node | comp, out, vin, fb |
 | `tia` | the whole TIA, schematic only so far | vin, out, fb, vref, vdd, vss |
 
 Every schematic and layout of a chip is drawn from the sizing's output `build/<chip>/tia.json`.

@@ -130,6 +130,84 @@ The sizing chose (from `make sizing` and `make sizing CHIP=rf47k`):
 
 The mirror runs at L = 20 um because its input-referred flicker noise falls only as 1/L.
 
+## Layout
+
+The block is drawn as five row cells, each from `build/<chip>/tia.json` by its own generator in
+`layout/` with the kit's SG13_dev PCells, and each signed off on its own for DRC, LVS and
+extraction. Its schematic in `templates/` is what LVS holds it to, and the whole TIA's schematic
+instantiates the five, so the simulated netlist and the drawn cells are the same circuit. The top
+cell that joins them, with the block's wiring extracted, is not built yet.
+
+| cell | contents | ring | pins on the bottom edge | pins on the top edge |
+|---|---|---|---|---|
+| `tia_pair` | input pair A B B A, a dummy at each end | n-tap at vdd | none | gate_a, gate_b, drain_a, drain_b, tail |
+| `tia_prow` | bias_diode and bias_mirror as D M M D, tail, load, the two start-up pull-ups turned a quarter, a dummy at each end | n-tap at vdd | tail | pbias, nbias, out, kick, vss |
+| `tia_nrow` | mirror A B B A turned a quarter with a dummy at each end, second, K K K K U K K K K, start_sense and start_kick under the bias group | p-tap at vss | first_a, first_b, out, pbias, nbias, kick, vss | first_b, out, source_k |
+| `tia_rnet` | Rf and Rbias segments interleaved with a dummy at each end, then Rz's segments | p-tap at vss | vin, bias, first_b | vin, fb, comp |
+| `tia_caps` | Cf, a TopMetal1 shield on fb, Cc; top plates on vin and comp | none | comp, out, vin, fb | none |
+
+The rows stack in this order from the bottom, so the pair sits at one end and no wire of another
+row passes over its gates. Each port leaves its row as a Metal3 stub 0.4 um wide that ends on the
+row's top or bottom edge, with its pin box and label there, and stubs of different nets keep 2 um
+apart. Metal1 stays inside each ring, and a row has no other Metal3, so the router can read every
+pin and every free lane from the drawn cell alone (`layout/rows.py`). The matched nets leave at
+mirrored places: the pair's drains 5 um and its gates 2 um either side of the row's centre, and
+first_a and first_b 1 um either side of the mirror's centre.
+
+The sizing draws the mirror and the bias mirror as two equal units a side and the K device as K
+units equal to the bias unit, and Rz as a chain of segments no longer than the array's, each
+chain with the resistance of one device of the sized length at 27 C. These are drawing choices,
+and the optimiser's end point does not change with them (rf100k's `optimum.json` is byte-equal;
+rf47k's bias pmos moved from 5.725 to 5.72 um to split on the grid, and it was sized again).
+
+Sizes from `signoff run signoff/tia.toml -D chip=<chip>` (figure `<cell>.area_um2`):
+
+| cell | rf100k (um) | rf100k (um2) | rf47k (um) | rf47k (um2) |
+|---|---|---|---|---|
+| `tia_pair` | 70.24 x 34.40 | 2416.3 | 48.16 x 35.08 | 1689.5 |
+| `tia_prow` | 46.74 x 29.99 | 1401.7 | 46.74 x 31.40 | 1467.6 |
+| `tia_nrow` | 92.57 x 26.18 | 2423.4 | 99.58 x 26.18 | 2606.9 |
+| `tia_rnet` | 36.46 x 60.34 | 2200.0 | 42.46 x 34.56 | 1467.2 |
+| `tia_caps` | 46.75 x 32.87 | 1536.7 | 59.62 x 45.68 | 2723.4 |
+| sum | | 9978.1 | | 9954.6 |
+
+Each cell's DRC takes 6.1 to 6.6 s and its LVS 0.9 to 1.2 s on rf100k, each run alone
+(`signoff run` on a configuration that lists the one cell, `--only drc` and `--only lvs`).
+
+### Channel router
+
+`layout/router.py` is our own channel router. Each channel between two rows has horizontal
+trunks on Metal2 and vertical drops on Metal3 to the rows' pins. The widths, spaces, via sizes and
+enclosures come from the kit's rule table (`sg13g2_tech_default.json` in its DRC folder) when the
+router is imported, which gives a track pitch of 0.5 um, a drop pitch of 0.41 um and a channel of
+1.15 um plus 0.5 um a track. The tracks are assigned left edge first in an order kept by the
+vertical-constraint graph: where a top pin and a bottom pin of two nets meet in a column, the top
+pin's net takes the higher track. Where the graph has a cycle the router splits a net at one of
+its own pin columns (a dogleg), and where no such split frees it, it stops and names the nets of
+the cycle. A net that spans rows becomes one subnet a channel, and where it crosses a row in which
+it has no pin it takes a free lane of that row, a Metal3 feedthrough from edge to edge that the
+channels on both sides see as a pin. Lanes keep the kit's Metal3 spacing, the wide-metal spacing
+beside the 0.4 um stubs, and 0.21 um from any gate or resistor poly, so no feedthrough crosses a
+gate or Rf. Supply straps and rings enter a channel as blockages, and `via_stack` reaches the
+cmim plates on Metal5 and TopMetal1 from Metal3; `tia_caps` uses it.
+
+`tests/test_stack.py` draws the five rows of rf100k from the committed sizing output and routes
+them as the block's stack, centred on the widest row. Printed by
+`pytest -s tests/test_stack.py -k test_stack_routes`:
+
+| channel | tracks | height (um) |
+|---|---|---|
+| `tia_pair` to `tia_prow` | 3 | 2.15 |
+| `tia_prow` to `tia_nrow` | 4 | 2.65 |
+| `tia_nrow` to `tia_rnet` | 3 | 2.15 |
+| `tia_rnet` to `tia_caps` | 2 | 1.65 |
+
+No channel needs a dogleg. Five feedthroughs join the nets that skip a row: first_a and first_b
+across `tia_prow`, vin across `tia_prow` and `tia_nrow`, and out across `tia_rnet`. The stack is
+92.6 um wide and 192.4 um tall, about 17,800 um2, while its cells sum to 9978 um2: one column of
+rows leaves most of the box empty beside the narrow rows, and the block's stretch row asks for
+10,000 um2. The top cell's floorplan has to place rows side by side to come near it.
+
 ## Results
 
 Schematic benches at the four corners, from `signoff run signoff/tia.toml` (its schematic
@@ -224,10 +302,10 @@ about 20 s.
 
 | fault | patch | row | rf100k | rf47k |
 |---|---|---|---|---|
-| start-up device tied off | `startup-tied-off.patch` | startup | caught, 0 at ss_rbcs, 0 C, 3.0 V | missed, the loop starts at all 16 points |
-| the same | the same | start_time | caught, 577 us at ss_rbcs, 0 C, 3.0 V | caught, 512 us at ss_rbcs, 0 C, 3.0 V |
-| Cc at a quarter | `miller-quarter.patch` | pm_pt | caught, 33.6 deg at ss_rbcs | caught, 32.1 deg at ss_rbcs |
-| pair width at a quarter | `pair-quarter.patch` | noise_au | caught, 0.704 pA/rtHz at ss_rbcs | missed, the clean chip already misses (0.814) and the fault reads 1.131 |
+| start-up device tied off | `startup-tied-off.patch` | startup | missed, the loop starts at all 16 points | missed, the loop starts at all 16 points |
+| the same | the same | start_time | caught, 276.7 us at ss_rbcs, 0 C, 3.0 V | caught, 248.9 us at ss_rbcs, 0 C, 3.0 V |
+| Cc at a quarter | `miller-quarter.patch` | pm_pt | caught, 33.7 deg at ss_rbcs | caught, 31.8 deg at ss_rbcs |
+| pair width at a quarter | `pair-quarter.patch` | noise_au | caught, 0.704 pA/rtHz at ss_rbcs | missed, the clean chip already misses (0.815) |
 | the same | the same | offset_au | missed, -2.77 to 1.36 mV | missed, -3.52 to 1.80 mV |
 | start_sense's gate tied to vss | `kick-stuck-on.patch` | kick_off | caught, 47.3 % at ff_rwcs, 0 C, 3.6 V | caught, 47.3 % at ff_rwcs, 0 C, 3.6 V |
 
@@ -238,11 +316,13 @@ over the row's 40 samples at tt with the gold load.
 The quarter-width pair stays within the offset rows on rf100k, because its gold sigma over the
 40 samples rises only from 0.40 to 0.69 mV (the mirror's share does not change) and the mean
 stays near -0.7 mV. We don't make the design worse so that the offset rows could catch it, and
-the noise row catches the same patch on rf100k. The bias loop of rf47k still reaches its
-operating point without the start-up device, only late (512 us at worst), so the start-up row
-can't tell a tied-off start-up device on that chip. The row `start_time` can, and the fault
-`startup-tied-off-time` plants the same patch against it. The four misses stand in
-`signoff/pending`.
+the noise row catches the same patch on rf100k. The bias loop of either chip reaches its
+operating point without the start-up device, only late (276.7 us on rf100k and 248.9 us on
+rf47k at worst), so the start-up row can't tell a tied-off start-up device. The row
+`start_time` can, and the fault `startup-tied-off-time` plants the same patch against it.
+rf100k's loop rested at zero without the device (577 us to start in an earlier run) until the
+row cells' schematics drew the bias mirror, the mirror and the K device as units; we have not
+traced which of them lets the loop creep up sooner. The misses stand in `signoff/pending`.
 
 With start_sense's gate tied to vss the kick is never pulled low, and the kick device carries
 44 to 47 % of the unit branch's current at every one of the 16 points, against 6e-13 % in the
@@ -417,21 +497,22 @@ pair that fails passes the run only where `signoff/pending` lists it as
 `sizing:prediction:<chip>.<figure>`, and a listed pair that passes fails the run, so the list
 can't go stale.
 
-On rf100k all 25 pairs pass, the widest being the Pt-black phase margin (8.05 deg) and the
-Pt-black systematic offset (a ratio of 1.16). On rf47k the gold phase margin fails. The model
-gives 103.7 deg against 89.5 deg on the bench with the allowances (14.2 deg), and the pair stands
-in `signoff/pending`. Against the bare bench the Pt-black margin of rf100k read 81.6 deg, so a
+On rf100k all 25 pairs pass, the widest being the Pt-black phase margin (8.19 deg) and the
+Pt-black systematic offset (a ratio of 1.14). On rf47k the gold phase margin fails. The model
+gives 103.7 deg against 88.9 deg on the bench with the allowances (14.8 deg), and the pair stands
+in `signoff/pending`. The figures below are from `make compare-chips` after the row cells were
+drawn. Against the bare bench the Pt-black margin of rf100k read 81.6 deg, so a
 prediction 20 deg too high would have passed the old comparison.
 
 | figure | rf100k predicted | rf100k simulated or drawn | rf47k predicted | rf47k simulated or drawn |
 |---|---|---|---|---|
-| phase margin at tt with allowances, Pt-black / gold (deg) | 79.8 / 102.7 | 71.8 / 96.2 | 75.1 / 103.7 | 65.8 / 89.5 |
-| systematic offset, Pt-black / gold (mV) | -0.72 / -0.74 | -0.62 / -0.66 | -0.74 / -0.75 | -0.63 / -0.73 |
-| supply at ss_rbcs, 60 C, 3.6 V (uA) | 56.7 | 56.3 | 56.7 | 56.3 |
-| gold noise at ss_rbcs, 60 C, 3.0 V (pA/rtHz) | 0.585 | 0.585 | 0.860 | 0.861 |
-| mirror margin at ff_rbcs, 60 C, 3.6 V (mV) | 104.9 | 108.1 | 104.8 | 108.1 |
-| `tia_pair` area (um2) | 2403 | 2238 | 1609 | 1576 |
-| `tia_rnet` area (um2) | 1886 | 1790 | 1133 | 1203 |
+| phase margin at tt with allowances, Pt-black / gold (deg) | 79.8 / 102.7 | 71.7 / 95.6 | 74.9 / 103.7 | 65.4 / 88.9 |
+| systematic offset, Pt-black / gold (mV) | -0.72 / -0.74 | -0.63 / -0.67 | -0.74 / -0.75 | -0.64 / -0.68 |
+| supply at ss_rbcs, 60 C, 3.6 V (uA) | 56.7 | 55.6 | 56.7 | 55.7 |
+| gold noise at ss_rbcs, 60 C, 3.0 V (pA/rtHz) | 0.585 | 0.586 | 0.860 | 0.862 |
+| mirror margin at ff_rbcs, 60 C, 3.6 V (mV) | 105.0 | 105.2 | 105.2 | 106.0 |
+| `tia_pair` area (um2) | 2403 | 2416 | 1609 | 1690 |
+| `tia_rnet` area (um2), Rz not in the prediction | 1886 | 2200 | 1133 | 1467 |
 
 ## Known weaknesses
 
@@ -442,7 +523,7 @@ prediction 20 deg too high would have passed the old comparison.
 - The phase-margin model reads above the loop bench, on rf47k by more than the targets carry. The
   sizing's whole margin covers it, and with the wiring allowances and cap_bcs the least Pt-black
   margin is 58.4 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances. The
-  gold margin of rf47k reads 14.2 deg above its bench at tt, past the comparison's 11 deg, a
+  gold margin of rf47k reads 14.8 deg above its bench at tt, past the comparison's 11 deg, a
   listed miss of `make compare`.
 - The model reads the gold bandwidth at cap_wcs about 2 % above the ac bench (1.126 against 1.099
   MHz at mos_ss, res_wcs, 60 C, 3.0 V on rf100k), which its 12 % target covers.
@@ -460,6 +541,12 @@ prediction 20 deg too high would have passed the old comparison.
   stays at 1 um or more.
 - The whole block is not laid out yet, so no row is held after extraction, and the wiring
   allowances are estimates.
+- The routed stack of rows does not give the matched drains first_a and first_b equal wires,
+  and the lane rule keeps feedthroughs off gates without knowing which net a gate carries: in
+  the rf100k stack vin crosses `tia_nrow` 0.53 um beside the gate of `second`, which is first_b.
+- The schematic-only faults (`startup-tied-off`, `kick-stuck-on`) patch the NMOS row's template
+  and not its drawing. Once the rows are judged on the extracted block, those patches must reach
+  the drawing too, or the extracted netlist will not carry them.
 - An open or dry electrode is not a load of the specification, and no bench runs it.
 - The start-up bench solves its reference copy's operating point together with the unpowered
   ramped copy. On the project's netlists it starts at every point of `make steps`, but in study
