@@ -21,7 +21,7 @@ Findings of the first review
      - With the Pt-black load (58.28 kOhm above 100 kHz), 0.43 to 0.63 pF on vin puts a pole in the feedback factor at 4.9 to 7 MHz, below the 8 to 9 MHz crossover. Phase margin is 24 to 35 degrees at the binding corners against the 55 degree row.
      - high
      - A cmim Cf of about 0.3 pF across Rf. Cin and Cf enter the feedback factor of both loads in the sizing, and the GBW floor rises to 22 MHz to keep the gold bandwidth.
-     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 79.0 deg with Pt-black at ss_rbcs (73.1 deg on rf47k), and 72.1 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the loop bench with the wiring allowances at tt. The sign-off run's faults check draws Cc at a quarter and sees the Pt-black margin fall to 33.6 deg (rf100k) and 32.1 deg (rf47k) at ss_rbcs.
+     - Partly. Cf stays at 0.25 pF or more in the sizing, and the loop bench on the schematic gives 78.9 deg with Pt-black at ss_rbcs (72.7 deg on rf47k), and 71.9 deg at the least of the 80 vertices of the operating range. ``make compare`` holds the predicted margin to the loop bench with the wiring allowances at tt. The sign-off run's faults check draws Cc at a quarter and sees the Pt-black margin fall to 33.7 deg (rf100k) and 31.8 deg (rf47k) at ss_rbcs.
    * - 2
      - On the 47 kOhm chip Rf alone gives 0.594 pA/rtHz at tt and 0.626 at res_bcs against the 0.6 row. SLSQP finds no feasible point, and differential evolution runs about 200,000 evaluations (3 to 16 min) before it fails.
      - high
@@ -31,12 +31,12 @@ Findings of the first review
      - At ss_rbcs with the gold load the pair gives 14.9 nV/rtHz at 10 kHz and a 40/10 um NMOS mirror 8 nV. That is 16.9 nV in all against a 16.2 nV allowance, so the input noise is 0.612 pA/rtHz.
      - medium
      - Noise is budgeted device by device from the tables' thermal and flicker densities (pair 13 nV, mirror 4 nV or less). The mirror runs in strong inversion with long L, or with rppd source degeneration.
-     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.552 pA/rtHz with the gold load at ss_rbcs, and 0.585 at mos_ss, res_bcs, 60 C and 3.0 V, the worst vertex of the operating range. ``make compare`` holds the predicted noise to the bench at tt and at ss_rbcs, 60 C, 3.0 V.
+     - Yes on the schematic. The mirror runs at L = 20 um, and the noise bench gives 0.553 pA/rtHz with the gold load at ss_rbcs, and 0.586 at mos_ss, res_bcs, 60 C and 3.0 V, the worst vertex of the operating range. ``make compare`` holds the predicted noise to the bench at tt and at ss_rbcs, 60 C, 3.0 V.
    * - 4
      - The bias is VT ln K / Rbias. From 50 uA typical, res_bcs at 60 C gives 61 to 62 uA against the 60 uA row, inside the operating range, and no planned crossing ran that case.
      - medium
      - The current is budgeted at res_bcs, 60 C and 3.6 V with the start-up branch included, which gives about 47 uA typical. That case joins the crossings for the supply and noise rows.
-     - Yes on the schematic. The sizing solves the supply on 60 C tables at res_bcs and 3.6 V (56.7 uA for rf100k), and ``make compare`` holds that to the supply bench at ss_rbcs, 60 C and 3.6 V (56.3 uA). ``make crossings`` runs the supply bench at all 80 vertices of the operating range (at most 56.4 uA, at mos_sf, res_bcs, 60 C, 3.6 V).
+     - Yes on the schematic. The sizing solves the supply on 60 C tables at res_bcs and 3.6 V (56.7 uA for rf100k), and ``make compare`` holds that to the supply bench at ss_rbcs, 60 C and 3.6 V (55.6 uA). ``make crossings`` runs the supply bench at all 80 vertices of the operating range (at most 55.6 uA, at mos_sf, res_bcs, 60 C, 3.6 V).
    * - 5
      - With a 25 mV VGS step, linear interpolation is 5 to 6.6 % off in ID and gm in weak inversion, 2.7 % at the pair's point and 14 % between L = 5 and 10 um. The planned 1 % table test fails off the grid.
      - medium
@@ -86,7 +86,7 @@ A second review read the plan and the specification and simulated nothing. It ra
      - The crossings run only the shortest bench, which can't see bandwidth, stability or noise. A design at the GBW floor at ff_rwcs loses GBW to the larger Cc of cap_wcs, and at mos_ss with res_wcs and cap_wcs its gold bandwidth falls below the 1 MHz row.
      - medium
      - The ac, loop, noise and supply benches run at every crossing, each figure held to its limit. The sizing evaluates bandwidth with Cc and Cf at cap_wcs.
-     - Partly. The sizing holds bandwidth at cap_wcs and phase margin at cap_bcs. The crossings run (section Corners) is not built yet.
+     - Yes on the schematic. The sizing holds bandwidth at cap_wcs and phase margin at cap_bcs. ``make crossings`` runs the ac, loop, noise, supply, start-up and operating-point benches at the 80 vertices of the operating range, outside CI, and holds each figure to its row. The gold bandwidth is least at mos_ss, res_wcs, cap_wcs, 60 C, 3.0 V (1.092 MHz on rf100k, 1.185 MHz on rf47k).
    * - 3
      - The Zt error figure is signed, and its row has only a maximum of 2 %. Finite loop gain makes abs(Zt) smaller than Rf, so 90 kOhm at Rf = 100 kOhm prints -10 and passes. The monitor's slope error has only a maximum too, and the plan leaves its sign open.
      - medium
@@ -96,7 +96,7 @@ A second review read the plan and the specification and simulated nothing. It ra
      - Nothing sizes or tests the output stage for the 40 mV drive. At 1 MHz with the gold load the output's peak current can exceed the standing current that the sizing gives the second stage, and the PMOS current-source load can source no more than that, so the output clips.
      - medium
      - A sizing constraint puts the second stage's standing current at res_wcs above the peak current for 40 mV at 1 MHz with the gold load, and the tail current above Cc times the slew rate. A transient bench compares the output's fundamental with the AC result at each corner.
-     - Yes on the schematic. The sizing holds the second stage's current at 1.15 times the peak, and the drive bench's fundamental lies within 0.15 % of the AC result at every corner (row ``drive_au`` of our own).
+     - Yes on the schematic. The sizing holds the second stage's current at 1.15 times the peak, and the drive bench's fundamental lies within 0.17 % of the AC result at every corner (row ``drive_au`` of our own).
 
 Case 2 in numbers
 ~~~~~~~~~~~~~~~~~
@@ -244,12 +244,12 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The Pt-black margin lost 9 deg for 0.1 pF on first_b, and fell to 51.5 deg at ss_rbcs with 0.2 pF on vin, 50 fF on first_b and on the compensation node and 0.3 pF on out.
      - high
      - Cf held at 0.25 pF or more, and wiring allowances on vin, first_b, the compensation node and out in the sizing model.
-     - The loop bench at three corners (73.1 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 69.2 deg or more on rf100k and 63.2 deg or more on rf47k at the three corners, outside CI.
+     - The loop bench at three corners (72.7 deg or more). ``make points`` hangs the allowances on the schematic as capacitors and gives 69.1 deg or more on rf100k and 62.8 deg or more on rf47k at the three corners, outside CI.
    * - 16
      - The model's phase margin read 5 to 6 deg above the bench, and rf47k fell to 52.1 deg with cap_bcs at ss_rbcs while its prediction passed.
      - high
      - The phase margin targets carry 6 deg more. Since the pair grew for the noise at 60 C, the model reads 6.5 to 8 deg above the bench, and the targets carry 8.5 deg more.
-     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 68.6 deg or more at the three corners (58.4 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
+     - ``make compare``, and the cap_bcs runs of ``make points``, which give rf47k 68.2 deg or more at the three corners (58.1 deg with the allowances as well). The reviewer's figure of 75.6 deg came from copies outside the project and is struck.
    * - 17
      - With the Pt-black resistance doubled or the electrode open the margin fell to 52.7 and 42.4 deg.
      - medium
@@ -259,7 +259,7 @@ of them with added capacitance, other corners and crossings, and found the schem
      - The gold bandwidth fell to 0.98 MHz at res_wcs, cap_wcs, 60 C and 3.0 V, which the 27 C cap_wcs check could not see.
      - medium
      - The bandwidth target at cap_wcs rose from 1.06 to 1.12 times the limit.
-     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.099 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.193 MHz on rf47k.
+     - The sizing holds the bandwidth at cap_wcs at res_wcs, 60 C and 3.0 V on 60 C tables. ``make crossings`` gives 1.092 MHz at mos_ss there on rf100k, the least of its 80 vertices, and ``make points`` gives 1.185 MHz on rf47k.
    * - 19
      - The second-pole guard took the pole from a two-node formula that a large Rz makes wrong, so it passed while the non-dominant poles took 60 deg.
      - low
@@ -286,12 +286,12 @@ of their own, the set-up of a fresh clone) were repairs of the tools and their t
      - The offset rows held only the upper end of the mean plus three sigma. The systematic offset is negative, so the lower end (-2.30 mV with the gold load at tt in the offset run of the sign-off's schematic items) is the one that matters, and nothing judged it.
      - high
      - The locked rows now give a min of -5 mV as well. The spec-file reader, the locked-row check and the sizing's offset constraint carry both bounds.
-     - The sign-off run on the schematic at tt (-1.85 to 0.53 mV with the gold load), and tests just past -5 and +5 mV.
+     - The sign-off run on the schematic at tt (-1.89 to 0.55 mV with the gold load), and tests just past -5 and +5 mV.
    * - 21
      - The sizing predicted the systematic offset at +0.93 mV while the offset run's mean was -0.84 mV. The leftover current on first_b was divided by gm with the wrong sign.
      - medium
      - The input offset is minus the leftover current over gm, which the sizing now holds at both ends with the Pelgrom sigma.
-     - A test against a hand calculation, and ``make compare``, which holds the signed prediction (-0.74 mV with the gold load) to the mean of the 40 samples (-0.66 mV).
+     - A test against a hand calculation, and ``make compare``, which holds the signed prediction (-0.74 mV with the gold load) to the mean of the 40 samples (-0.67 mV).
    * - 22
      - ``mictra compare`` held every figure as a ratio, so a PSRR 6 dB off or a phase margin of 60 deg predicted against 31 deg simulated passed.
      - medium
@@ -328,7 +328,7 @@ from the tables above, and those whose parts are not built yet join this table w
      - A crossing list that misses the worst vertex. The mirror's saturation margin was -5 mV only where mos_ff, res_bcs, 60 C and 3.6 V meet, and the planned list ran mos_ff with res_bcs only at 27 C and 3.3 V. No crossing bench printed a saturation margin. The same review run found the gold noise at 0.604 to 0.621 pA/rtHz at res_bcs and 60 C.
      - high
      - Every bench at every vertex of the operating range (80), and an operating-point bench that prints each device's vds - vdsat. The sizing reads tables at 0 and 60 C and holds the supply, the noise and every margin at the ends of the range. The binding cases stay in CI as rows and a corner of our own: ``sat_margin`` (at least 50 mV), the noise rows again over the range, start-up at 3.6 V as well as 3.0 V, and the corner ff_rbcs.
-     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 108.1 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.585 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.
+     - ``make crossings`` (``doc/crossings.md``): no figure misses at the 80 vertices, the least margin 105.2 mV at mos_ff, res_bcs, 60 C, 3.6 V and the gold noise 0.586 pA/rtHz at mos_ss, res_bcs, 60 C, 3.0 V. The sign-off run's schematic items hold the rows of our own at 0 and 60 C and 3.0 and 3.6 V on every corner.
    * - 39
      - Rows that can't all be neighbours. The pair shares the tail with the PMOS row and first_a and first_b with the NMOS row, and the PMOS and NMOS rows share the bias, start-up and output nets. No stacking order makes all three pairs neighbours, so at least three nets cross a row where they have no pin, and a router that works one channel at a time leaves them open in LVS.
      - high
@@ -356,12 +356,12 @@ corners. Its findings are numbered on from the tables above.
      - Cc at a quarter gave 36.5 to 49.2 deg with Pt-black at every corner while gold kept 78 deg or more, and no fault entry planted it.
      - medium
      - The fault ``miller-quarter`` draws Cc at a quarter of the optimiser's capacitance in ``mictra/sizes.py``, after the predicted figures are checked, and expects ``pm_pt`` to fail.
-     - The sign-off run's faults check on both chips (33.6 deg on rf100k and 32.1 deg on rf47k at ss_rbcs).
+     - The sign-off run's faults check on both chips (33.7 deg on rf100k and 31.8 deg on rf47k at ss_rbcs).
    * - 27
      - The input pair at a quarter width gave 0.77 pA/rtHz at tt, but its offset's lower end was -3.55 mV, inside the 5 mV row, so an offset fault entry catches nothing.
      - medium
      - The faults ``pair-quarter-noise`` and ``pair-quarter-offset`` plant the same patch. The offset entry's miss is listed with its figures, and the design is not made worse to catch it.
-     - The faults check. The noise row catches it on rf100k (0.704 pA/rtHz at ss_rbcs). The offset rows read -2.77 to 1.36 mV (rf100k) and -3.52 to 1.80 mV (rf47k), and both misses, and the noise entry on rf47k, stand in ``signoff/pending``.
+     - The faults check. The noise row catches it on rf100k (0.704 pA/rtHz at ss_rbcs). The offset rows read -2.79 to 1.28 mV (rf100k) and -3.44 to 2.01 mV (rf47k), and both misses, and the noise entry on rf47k, stand in ``signoff/pending``.
    * - 28
      - Each fault copied the whole build folder (1.4 GB, most of it gm/ID tables) and a circuit fault that changes the sizing's source reran the optimiser, so five faults on two chips would not fit CI on two cores.
      - medium
@@ -414,7 +414,7 @@ are tools and their tests, and only the one that hid a wrong prediction is liste
      - ``make compare`` held the predicted phase margin, which carries the wiring allowances, to the loop bench on the bare schematic, so a prediction 20 deg too high passed (92.5 against 81.6 deg with Pt-black at tt on rf100k). It compared rf100k alone and held the noise at 3.6 V, while the worst vertex is at 3.0 V.
      - medium
      - The ac and loop benches run at tt with the allowances on the nets that ``make points`` uses. ``make test`` compares both chips, a failing pair passes only where ``signoff/pending`` lists it, and the noise is held at ss_rbcs, 60 C, 3.0 V.
-     - ``make compare`` on both chips. rf100k's Pt-black margin is 71.8 deg on the bench against 79.8 predicted. rf47k's gold margin (89.5 against 103.7 deg) is a listed miss. A test plants a prediction 11 deg above the bench with the allowances and sees it fail.
+     - ``make compare`` on both chips. rf100k's Pt-black margin is 71.7 deg on the bench against 79.8 predicted. rf47k's gold margin (88.9 against 103.7 deg) is a listed miss. A test plants a prediction 11 deg above the bench with the allowances and sees it fail.
    * - 35
      - ``mictra netlist`` wrote a width off the kit's 5 nm grid as given (``w=5.3475u`` from a random draw) and kept six significant digits. No planted case showed that the row ``kick_off`` can fail.
      - low

@@ -23,7 +23,7 @@ from router import RULES, Row, route_stack  # noqa: E402
 
 from mictra import netlist  # noqa: E402
 
-SIZES = ROOT / "tests" / "cases" / "rows" / "tia-rf100k.json"
+CASES = ROOT / "tests" / "cases" / "rows"
 STACK = ("tia_pair", "tia_prow", "tia_nrow", "tia_rnet", "tia_caps")
 ALIGN = "centre"
 
@@ -46,7 +46,7 @@ POLYRES = (128, 0)
 
 # drawing and reading
 
-def start(cell, folder):
+def start(cell, folder, sizes):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     pdk_root = os.environ.get("PDK_ROOT")
@@ -55,15 +55,20 @@ def start(cell, folder):
     # own TMPDIR per run, because the kit's PCell library writes fixed file names there
     environment = dict(os.environ, KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(folder))
     process = subprocess.Popen(
-        [klayout, "-zz", "-rd", f"spec={SIZES}", "-rd", f"out={out}", "-r", str(ROOT / "layout" / f"{cell}.py")],
+        [klayout, "-zz", "-rd", f"spec={sizes}", "-rd", f"out={out}", "-r", str(ROOT / "layout" / f"{cell}.py")],
         cwd=ROOT, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     return process, out
 
 
+@pytest.fixture(scope="module", params=["rf100k", "rf47k"])
+def sizes(request):
+    return CASES / f"tia-{request.param}.json"
+
+
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
+def gds(tmp_path_factory, sizes):
     """The five rows drawn side by side, since each run spends most of its time loading the PCells."""
-    started = {cell: start(cell, tmp_path_factory.mktemp(cell)) for cell in STACK}
+    started = {cell: start(cell, tmp_path_factory.mktemp(cell), sizes) for cell in STACK}
     paths = {}
     for cell, (process, out) in started.items():
         stdout, stderr = process.communicate(timeout=120)
@@ -74,9 +79,9 @@ def gds(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def nets(tmp_path_factory):
+def nets(tmp_path_factory, sizes):
     folder = tmp_path_factory.mktemp("netlist")
-    netlist.render(SIZES, folder)
+    netlist.render(sizes, folder)
     return instance_nets((folder / "tia.spice").read_text(), "tia")
 
 
@@ -199,7 +204,7 @@ def rows_of(cells):
     return found
 
 
-# the stack of rf100k
+# the stack of each chip
 
 def test_stack_routes(cells, stack):
     routed, _ = stack
@@ -510,29 +515,41 @@ def test_feedthrough_takes_the_nearer_side_of_a_gate(tmp_path, pin, x):
     assert route_stack(stacked, 0, 10000).feedthroughs == (("n", 1, x),)
 
 
-def test_rnet_reads_with_its_own_port_names(gds):
+# tia_rnet of each chip as drawn from its committed sizing: height, width, fb's and comp's x, in nm
+RNET = {"rf100k": (60340, 36460, 25230, 33230), "rf47k": (34555, 42460, 31230, 39230)}
+
+
+def test_rnet_reads_with_its_own_port_names(gds, sizes):
+    height, width, _, _ = RNET[sizes.stem.removeprefix("tia-")]
     cell = read_row(gds["tia_rnet"], "tia_rnet")
     assert [net for net, _ in cell.row.bottom] == ["vin", "bias", "first_b"]
     assert [net for net, _ in cell.row.top] == ["vin", "fb", "comp"]
-    assert cell.row.height == 60340 and cell.width == 36460
+    assert cell.row.height == height and cell.width == width
 
 
-@pytest.mark.parametrize("edit, message", [
-    (drop_box("fb"), r"label fb at \(25230, 59940\) nm .* lies on no Metal3.pin box \(at the top edge\)"),
-    (drop_label("fb"), r"Metal3.pin box \(25030,59540;25430,60340\) on the top edge has no label"),
-    (label_to_middle("comp"), r"label comp .* lies on no Metal3.pin box \(in the middle of the cell\)"),
-    (pin_off_edge("comp", 5), r"label comp .* is in the middle of the cell: its pin box .* touches neither"),
-    (stub_short("fb", 5), r"the Metal3 stub of pin fb .* stops short of the top edge"),
-])
-def test_faulty_row_fails_naming_cell_and_place(gds, tmp_path, edit, message):
+def faults(height, fb):
+    return [
+        (drop_box("fb"), rf"label fb at \({fb}, {height - 400}\) nm .* lies on no Metal3.pin box \(at the top edge\)"),
+        (drop_label("fb"), rf"Metal3.pin box \({fb - 200},{height - 800};{fb + 200},{height}\) on the top edge has no label"),
+        (label_to_middle("comp"), r"label comp .* lies on no Metal3.pin box \(in the middle of the cell\)"),
+        (pin_off_edge("comp", 5), r"label comp .* is in the middle of the cell: its pin box .* touches neither"),
+        (stub_short("fb", 5), r"the Metal3 stub of pin fb .* stops short of the top edge"),
+    ]
+
+
+@pytest.mark.parametrize("index", range(5))
+def test_faulty_row_fails_naming_cell_and_place(gds, sizes, tmp_path, index):
+    height, _, fb, _ = RNET[sizes.stem.removeprefix("tia-")]
+    edit, message = faults(height, fb)[index]
     path = edited(gds["tia_rnet"], tmp_path / "tia_rnet.gds", edit)
     with pytest.raises(RowReadError, match=rf"row cell tia_rnet in .*tia_rnet.gds: {message}"):
         read_row(path, "tia_rnet")
 
 
-def test_pin_at_the_edge_passes_where_one_grid_step_in_fails(gds, tmp_path):
+def test_pin_at_the_edge_passes_where_one_grid_step_in_fails(gds, sizes, tmp_path):
+    comp = RNET[sizes.stem.removeprefix("tia-")][3]
     path = edited(gds["tia_rnet"], tmp_path / "tia_rnet.gds", pin_off_edge("comp", 0))
-    assert ("comp", 33230) in read_row(path, "tia_rnet").row.top
+    assert ("comp", comp) in read_row(path, "tia_rnet").row.top
 
 
 def test_missing_file_fails(tmp_path):

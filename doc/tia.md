@@ -38,13 +38,14 @@ at the ends of the operating range (mos tt, ss and ff with res_bcs and res_wcs, 
 and 3.0 and 3.6 V) it holds the supply row, the noise rows and the saturation headroom of every
 device as well. It holds the gold bandwidth with the cmim at cap_wcs at res_wcs, 60 C and 3.0
 V, and the Pt-black phase margin with the cmim at cap_bcs at res_bcs, 60 C and 3.0 V, where the
-crossings run finds each least. Each point reads the gm/ID tables built at its own temperature,
-and takes Rf, Rz and Rbias with rppd's temperature terms and Rf's noise at its temperature. The
-sizing also holds rows of our own: the second stage's standing current against the peak output
-current for 40 mV at 1 MHz into the gold load, the tail against the slew rate, bandwidth at
-cap_wcs and phase margin at cap_bcs at the three corners, and the second pole above twice the
-Pt-black loop crossover. The offset rows are held at both ends, as the systematic offset plus
-and minus three sigma of the Pelgrom estimate.
+crossings run finds each least on rf100k. On rf47k the least Pt-black margin lies at mos_sf, 0 C
+and 3.0 V, 0.02 deg under the same vertex at 60 C. Each point reads the gm/ID tables built at its
+own temperature, and takes Rf, Rz and Rbias with rppd's temperature terms and Rf's noise at its
+temperature. The sizing also holds rows of our own: the second stage's standing current against
+the peak output current for 40 mV at 1 MHz into the gold load, the tail against the slew rate,
+bandwidth at cap_wcs and phase margin at cap_bcs at the three corners, and the second pole above
+twice the Pt-black loop crossover. The offset rows are held at both ends, as the systematic offset
+plus and minus three sigma of the Pelgrom estimate.
 
 A row whose floor is past its limit (the noise of the 47 kOhm chip, whose Rf alone gives 0.626
 pA/rtHz at res_bcs) becomes an objective and is reported out of reach before the optimiser
@@ -76,15 +77,16 @@ noise rows out of reach (0.623 and 0.713 pA/rtHz).
 A spec file sizes to the same bytes on every run. The optimiser and the size step hold OpenBLAS
 to one thread, because SLSQP's steps sum a Jacobian of several hundred constraints, which
 OpenBLAS split among its threads in an order that depends on their count. The last bits of a
-step then differed, and on rf47k the end point moved enough to draw the second stage at 14.21
-um with one thread and 14.215 um with eight. `make` also sets `OPENBLAS_CORETYPE=Haswell`,
-because OpenBLAS picks its kernels by CPU and other kernels (Sandybridge, Prescott) gave other
-end points on this machine. A pytest test sizes rf47k in two processes, one of them under
-`OPENBLAS_NUM_THREADS=1`, and compares the bytes of `optimum.json` and `tia.json`.
+step then differed, and on rf47k (before the matched devices were drawn as units) the end point
+moved enough to draw the second stage at 14.21 um with one thread and 14.215 um with eight.
+`make` also sets `OPENBLAS_CORETYPE=Haswell`, because OpenBLAS picks its kernels by CPU and
+other kernels (Sandybridge, Prescott) gave other end points on this machine. A pytest test sizes
+rf47k in two processes, one of them under `OPENBLAS_NUM_THREADS=1`, and compares the bytes of
+`optimum.json` and `tia.json`.
 
 The model carries wiring allowances of 0.2 pF on vin, 50 fF on first_b and on the node between
-Rz and Cc, and 0.3 pF on out until the block is laid out. Its Pt-black phase margin reads 7.1 to
-8.2 deg above the loop bench on rf100k and 8.7 to 9.3 deg on rf47k, with the allowances hung on
+Rz and Cc, and 0.3 pF on out until the block is laid out. Its Pt-black phase margin reads 7.2 to
+8.4 deg above the loop bench on rf100k and 8.8 to 9.6 deg on rf47k, with the allowances hung on
 the schematic (`make sizing` against `make points`). The phase margin targets carry
 8.5 deg more than their cushion. Cf stays at 0.25 pF or more to cancel the input pole with the
 Pt-black load.
@@ -102,9 +104,9 @@ share had grown to 0.41 to 0.43.
 
 With the ends of the range in the sizing, the optimiser moved three things. The mirror runs at
 gm/ID 3.3 and the second stage at gm/ID 14.3 (from 16.5), which lifts first_b and lowers the
-mirror's vdsat, and the mirror's margin is 104.9 mV or more in prediction and 108.1 mV in the
+mirror's vdsat, and the mirror's margin is 105.0 mV or more in prediction and 105.2 mV in the
 crossings run. The input pair grew from 285 to 462 um a side at gm/ID 23, which lowers its
-thermal and flicker noise enough for the gold noise to stay at 0.585 pA/rtHz at the worst
+thermal and flicker noise enough for the gold noise to stay at 0.586 pA/rtHz at the worst
 vertex. The supply current stays at 56.7 uA at the worst allowed case.
 
 The wider pair has a cost. Its n-well sits at vdd, and vdd reaches vin through the pair's
@@ -120,13 +122,13 @@ The sizing chose (from `make sizing` and `make sizing CHIP=rf47k`):
 | part | rf100k | rf47k |
 |---|---|---|
 | input pair, a side | 462 um, L 1 um, two units of 10 fingers | 285 um, L 1 um, two units of 6 fingers |
-| mirror | 10.7 um, L 20 um | 13.1 um, L 20 um |
-| tail, load | 62.2 um and 58.6 um, L 2 um | 76.0 um and 44.3 um, L 2 um |
-| second stage | 16.4 um, L 0.565 um | 14.2 um, L 0.61 um |
-| Cc, Rz, Cf | 1.19 pF, 29.7 kOhm, 0.25 pF | 2.51 pF, 16.8 kOhm, 0.26 pF |
+| mirror, a side | 10.7 um, L 20 um, two units | 13.0 um, L 20 um, two units |
+| tail, load | 62.2 um and 58.6 um, L 2 um | 75.9 um and 44.3 um, L 2 um |
+| second stage | 16.4 um, L 0.565 um | 14.1 um, L 0.615 um |
+| Cc, Rz, Cf | 1.19 pF, 29.7 kOhm, 0.25 pF | 2.52 pF, 16.7 kOhm, 0.26 pF |
 | bias | 1.83 uA, Rbias of 3 segments | 1.95 uA, Rbias of 6 segments |
 | supply at res_bcs, 60 C, 3.6 V | 56.7 uA | 56.7 uA |
-| area in prediction | 8948 um2 | 8952 um2 |
+| area in prediction | 8948.5 um2 | 8950.5 um2 |
 
 The mirror runs at L = 20 um because its input-referred flicker noise falls only as 1/L.
 
@@ -217,39 +219,41 @@ margin is least.
 
 | figure | limit | rf100k tt | rf100k ss_rbcs | rf100k ff_rwcs | rf100k ff_rbcs | rf47k ss_rbcs |
 |---|---|---|---|---|---|---|
-| Zt error, Pt-black / gold (%) | 2 | 0.015 / 0.056 | 0.011 / 0.045 | 0.019 / 0.068 | 0.008 / 0.042 | 0.00006 / 0.034 |
-| bandwidth, Pt-black / gold (MHz) | 1 | 5.46 / 1.50 | 6.22 / 1.79 | 4.84 / 1.29 | 6.24 / 1.83 | 7.91 / 1.93 |
-| phase margin, Pt-black / gold (deg) | 55 | 81.6 / 97.6 | 79.0 / 97.4 | 83.9 / 97.4 | 79.4 / 97.9 | 73.1 / 90.4 |
-| input noise, Pt-black / gold (pA/rtHz) | 0.6 | 0.468 / 0.532 | 0.493 / 0.552 | 0.448 / 0.516 | 0.488 / 0.543 | 0.767 / 0.814 |
-| supply (uA) | 60 | 45.1 | 50.9 | 40.5 | 50.8 | 50.9 |
+| Zt error, Pt-black / gold (%) | 2 | 0.015 / 0.057 | 0.011 / 0.045 | 0.019 / 0.069 | 0.008 / 0.042 | 0.0001 / 0.034 |
+| bandwidth, Pt-black / gold (MHz) | 1 | 5.42 / 1.49 | 6.17 / 1.78 | 4.80 / 1.27 | 6.19 / 1.81 | 7.77 / 1.91 |
+| phase margin, Pt-black / gold (deg) | 55 | 81.4 / 96.9 | 78.9 / 96.9 | 83.7 / 96.8 | 79.2 / 97.3 | 72.7 / 89.9 |
+| input noise, Pt-black / gold (pA/rtHz) | 0.6 | 0.469 / 0.533 | 0.493 / 0.553 | 0.449 / 0.517 | 0.488 / 0.544 | 0.768 / 0.815 |
+| supply (uA) | 60 | 44.4 | 50.2 | 39.8 | 49.9 | 50.3 |
 | PSRR, Pt-black / gold (dB) | 50, stretch | 47.7 / 54.1 | 47.7 / 54.1 | 47.7 / 54.1 | 47.6 / 54.0 | 51.4 / 57.5 |
-| drive, fundamental error (%) | 2, ours | 0.045 | 0.004 | 0.149 | 0.013 | 0.11 |
+| drive, fundamental error (%) | 2, ours | 0.047 | 0.003 | 0.162 | 0.013 | 0.11 |
 
 The 47 kOhm chip meets every row at the other three corners too, but noise, which reads 0.683
-to 0.814 pA/rtHz against its floor of 0.567 to 0.626 and is out of reach.
+to 0.815 pA/rtHz against its floor of 0.567 to 0.626 and is out of reach.
 
 The offset rows hold both ends of the mean plus and minus three sigma within 5 mV. Over 40
-mismatch samples at tt, the same run gives -1.65 to 0.41 mV (Pt-black) and -1.85 to 0.53 mV
-(gold) for the 100 kOhm chip, and -1.84 to 0.58 mV and -2.19 to 0.73 mV for the 47 kOhm chip.
+mismatch samples at tt, the same run gives -1.64 to 0.38 mV (Pt-black) and -1.89 to 0.55 mV
+(gold) for the 100 kOhm chip, and -1.82 to 0.54 mV and -2.18 to 0.83 mV for the 47 kOhm chip.
 The lower end is the one that binds. The systematic offset is negative because the mirror's
 diode sits above first_b, which is held at the second stage's VGS, so side b's pair device gets
 more drain voltage and its mirror device less, and the current left over on first_b must be
 taken back through vin.
 
 `make mc400` runs the offset bench over 400 samples at tt and writes `doc/offset.md` with a
-histogram. On rf100k the sigma is 0.39 mV (Pt-black) and 0.41 mV (gold) around a mean of -0.68
-and -0.67 mV, so both ends stay within -1.90 to 0.56 mV. The run took 88 s on 4 workers.
+histogram. On rf100k the sigma is 0.39 mV with either load, around a mean of -0.68 mV (Pt-black)
+and -0.70 mV (gold), so both ends stay within -1.88 to 0.48 mV. The run took 74 s on 3 workers.
 
 ### Supply rejection
 
-The Pt-black PSRR of rf100k is 47.6 to 47.7 dB at the four corners and 47.2 dB at its worst
-point of the range (ff_rbcs, 60 C, 3.0 V), under the stretch row's 50 dB. rf47k reads 51.3 dB.
+The Pt-black PSRR of rf100k is 47.6 to 47.7 dB at the four corners, under the stretch row's 50
+dB, and rf47k reads 51.3 dB. The study below ran on the sizing before the row cells drew the
+matched devices as units, where rf100k read 47.2 dB at its worst point of the range (ff_rbcs, 60
+C, 3.0 V).
 The pair's n-well sits at vdd, and vdd reaches vin through side A's gate-to-well capacitance,
 0.469 pF at tt on rf100k (PSP's cgb at the operating point). That path alone gives 1 / (abs(Z)
 2 pi f cgb) = 50.0 dB with the Pt-black load's 107 kOhm at 10 kHz, and the gold load (47.5 kOhm)
 reads 6.4 dB better, as a current injected into vin should. With only the pair's bulk moved to
-an ideal source at vdd, in a copy of the schematic, rf100k reads 87.0 / 91.0 dB (Pt-black /
-gold) and rf47k 83.3 / 88.8 dB, so the well is the path.
+an ideal source at vdd, in a copy of that sizing's schematic, rf100k read 87.0 / 91.0 dB
+(Pt-black / gold) and rf47k 83.3 / 88.8 dB, so the well is the path.
 
 We tried the pair's n-well, its ring and its two dummies on the tail, the pair's common source.
 Each attempt was a change to the templates, `layout/tia_pair.py` and, in B, the sizing's model,
@@ -306,18 +310,20 @@ about 20 s.
 | the same | the same | start_time | caught, 276.7 us at ss_rbcs, 0 C, 3.0 V | caught, 248.9 us at ss_rbcs, 0 C, 3.0 V |
 | Cc at a quarter | `miller-quarter.patch` | pm_pt | caught, 33.7 deg at ss_rbcs | caught, 31.8 deg at ss_rbcs |
 | pair width at a quarter | `pair-quarter.patch` | noise_au | caught, 0.704 pA/rtHz at ss_rbcs | missed, the clean chip already misses (0.815) |
-| the same | the same | offset_au | missed, -2.77 to 1.36 mV | missed, -3.52 to 1.80 mV |
+| the same | the same | offset_au | missed, -2.79 to 1.28 mV | missed, -3.44 to 2.01 mV |
 | start_sense's gate tied to vss | `kick-stuck-on.patch` | kick_off | caught, 47.3 % at ff_rwcs, 0 C, 3.6 V | caught, 47.3 % at ff_rwcs, 0 C, 3.6 V |
 
 The figures come from `signoff run signoff/tia.toml -D chip=<chip>` (each fault's run is under
 `build/signoff/tia-<chip>/faults/`). The offsets are the ends of mean plus and minus three sigma
-over the row's 40 samples at tt with the gold load.
+over the row's 40 samples at tt with the gold load. The report gives no figure for a row that
+its fault leaves met, so we read them from the fault run's sample logs
+(`faults/pair-quarter-offset/run/spec/offset/`).
 
 The quarter-width pair stays within the offset rows on rf100k, because its gold sigma over the
-40 samples rises only from 0.40 to 0.69 mV (the mirror's share does not change) and the mean
-stays near -0.7 mV. We don't make the design worse so that the offset rows could catch it, and
-the noise row catches the same patch on rf100k. The bias loop of either chip reaches its
-operating point without the start-up device, only late (276.7 us on rf100k and 248.9 us on
+40 samples rises only from 0.41 to 0.68 mV (the mirror's share does not change) and the mean
+moves only from -0.67 to -0.76 mV. We don't make the design worse so that the offset rows could
+catch it, and the noise row catches the same patch on rf100k. The bias loop of either chip reaches
+its operating point without the start-up device, only late (276.7 us on rf100k and 248.9 us on
 rf47k at worst), so the start-up row can't tell a tied-off start-up device. The row
 `start_time` can, and the fault `startup-tied-off-time` plants the same patch against it.
 rf100k's loop rested at zero without the device (577 us to start in an earlier run) until the
@@ -330,7 +336,7 @@ clean design. Its patch changes the template, as the start-up fault's does, beca
 faults change a connection and not a size.
 
 The five faults of one chip took about 100 s on 8 cores before the sixth was added, and the six
-took 89 s in the rf47k run (the faults check's time in `build/signoff/tia-rf47k/report.json`).
+took 66 s in each chip's run (the faults check's time in `build/signoff/tia-<chip>/report.json`).
 Limited to two cores (`taskset -c 0,1 signoff run signoff/tia.toml --only faults -j 2`), the
 five of rf100k took 420 s.
 
@@ -347,8 +353,8 @@ vdd reaches vin through the gate-to-well capacitance. With the PSRR rows left ou
 
 We made three attempts to lower the amplifier's share, each a change to `mictra/tia.py` sized
 with `mictra optimise` and `mictra size` and simulated with `signoff sim signoff/tia.toml noise
-ac loop supply psrr offset --corner tt,ss_rbcs,ff_rwcs --schematic`. The noise figures are at
-ss_rbcs.
+ac loop supply psrr offset --corner tt,ss_rbcs,ff_rwcs --schematic`, on the sizing before the row
+cells drew the matched devices as units. The noise figures are at ss_rbcs.
 
 | attempt | what we tried | predicted, Pt-black / gold (pA/rtHz) | simulated, Pt-black / gold (pA/rtHz) | what else moved |
 |---|---|---|---|---|
@@ -365,15 +371,16 @@ the PSRR of that sizing reads above 80 dB, so the well is the path. We read the 
 the tail's common-mode swing turned differential by the two halves' different drain voltages,
 which the model holds at one point. Half the bias current holds every row of rf47k but gains
 only 0.002 pA/rtHz, and on rf100k it makes the sizing give up the noise rows in place of the
-Pt-black PSRR row, so `mictra size specs/rf100k.toml` stops. The best figures stay 0.767 and
-0.814 pA/rtHz. The pair's well tied to its tail, which waits for review, and a PSRR model with
-each half of the pair at its own drain voltage are the next steps.
+Pt-black PSRR row, so `mictra size specs/rf100k.toml` stops. The best figures stayed those of
+that sizing, 0.767 and 0.814 pA/rtHz. The pair's well tied to its tail, reviewed and not taken yet
+(Supply rejection), and a PSRR model with each half of the pair at its own drain voltage are the next steps.
 
 ### Variants of one size
 
 A random draw at review scaled one sized quantity of rf100k at a time and left four variants
 that no binding row told from the clean design. `make draws` builds those four again from the
-current sizing and runs every bench at the four corners on each (465 s on 4 cores).
+current sizing and runs every bench at the four corners on each. The figures below are from its
+run on the sizing before the row cells drew the matched devices as units (465 s on 4 cores).
 
 | variant | what moves | verdict |
 |---|---|---|
@@ -411,7 +418,9 @@ throughout. The same netlist then starts at 82.3 us, and a pytest test keeps it
 
 `make steps` moves every sized quantity by one 5 nm grid step per finger, up and, separately,
 down (35 variants a chip), and runs the start-up bench at the 16 points of its rows on each and
-on the clean design. It writes `doc/steps.md` and `doc/steps-rf47k.md`.
+on the clean design. It writes `doc/steps.md` and `doc/steps-rf47k.md`. The runs below were made
+on the sizing before the row cells drew the matched devices as units, and we have not run it on
+the current one.
 
 | chip | runs | without a value | not started or past 100 us | latest start |
 |---|---|---|---|---|
@@ -435,20 +444,21 @@ of each row:
 
 | row | limit | rf100k | vertex | rf47k | vertex |
 |---|---|---|---|---|---|
-| Zt error, gold (%) | 2 | 0.083 | ss, rwcs, cwcs, 60 C, 3.0 V | 0.070 | ss, rwcs, cwcs, 0 C, 3.0 V |
-| bandwidth, gold (MHz) | 1 | 1.099 | ss, rwcs, cwcs, 60 C, 3.0 V | 1.193 | ss, rwcs, cwcs, 60 C, 3.0 V |
-| phase margin, Pt-black (deg) | 55 | 72.1 | ff, rbcs, cbcs, 60 C, 3.0 V | 67.7 | sf, rbcs, cbcs, 60 C, 3.0 V |
-| input noise, gold (pA/rtHz) | 0.6 | 0.585 | ss, rbcs, 60 C, 3.0 V | 0.861, out of reach | ss, rbcs, 60 C, 3.0 V |
-| supply (uA) | 60 | 56.4 | sf, rbcs, 60 C, 3.6 V | 56.5 | sf, rbcs, 60 C, 3.6 V |
+| Zt error, gold (%) | 2 | 0.084 | ss, rwcs, cwcs, 60 C, 3.0 V | 0.071 | ss, rwcs, cwcs, 0 C, 3.0 V |
+| bandwidth, gold (MHz) | 1 | 1.092 | ss, rwcs, cwcs, 60 C, 3.0 V | 1.185 | ss, rwcs, cwcs, 60 C, 3.0 V |
+| phase margin, Pt-black (deg) | 55 | 71.9 | ff, rbcs, cbcs, 60 C, 3.0 V | 67.2 | sf, rbcs, cbcs, 0 C, 3.0 V |
+| input noise, gold (pA/rtHz) | 0.6 | 0.586 | ss, rbcs, 60 C, 3.0 V | 0.862, out of reach | ss, rbcs, 60 C, 3.0 V |
+| supply (uA) | 60 | 55.6 | sf, rbcs, 60 C, 3.6 V | 55.7 | sf, rbcs, 60 C, 3.6 V |
 | start-up | 1, ours | 1 at all 80 | | 1 at all 80 | |
-| start time (us) | 100, ours | 84.5 | ss, rbcs, cwcs, 0 C, 3.0 V | 85.8 | ss, rbcs, cbcs, 0 C, 3.0 V |
+| start time (us) | 100, ours | 84.3 | ss, rbcs, cwcs, 0 C, 3.0 V | 85.6 | ss, rbcs, cwcs, 0 C, 3.0 V |
 | kick current (% of the unit branch) | 1, ours | 6e-13 | ff, rwcs, cbcs, 60 C, 3.6 V | 5e-13 | ff, rwcs, cbcs, 60 C, 3.6 V |
-| saturation margin (mV) | 50, ours | 108.1 (mirror_b) | ff, rbcs, 60 C, 3.6 V | 108.1 (mirror_b) | ff, rbcs, 60 C, 3.6 V |
+| saturation margin (mV) | 50, ours | 105.2 (mirror_b) | ff, rbcs, 60 C, 3.6 V | 106.0 (mirror_b) | ff, rbcs, 60 C, 3.6 V |
 
 The Pt-black figures are never the worst of Zt error, bandwidth and noise, and the gold phase
-margin is 87.7 deg or more. The cap corner moves the noise by less than 0.01 % and the supply and operating point not at all.
-The systematic offset of rf100k runs from -0.99 mV (ff, rbcs, 60 C, 3.6 V) to -0.52 mV (ss,
-rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 1.4 minutes on 8 workers.
+margin is 87.2 deg or more. The cap corner moves the noise by less than 0.01 % and the supply and operating point not at all.
+The systematic offset of rf100k runs from -1.00 mV (ff, rbcs, 60 C, 3.6 V) to -0.52 mV (ss,
+rwcs, 0 C, 3.0 V). The run that wrote `doc/crossings.md` took 2.8 minutes on 3 workers, with
+`--workers 3` added to the command that `make crossings` runs.
 
 The vertices that bind stay in CI. The sign-off configuration has a corner of our own, ff_rbcs,
 and rows of our own: `sat_margin` (at least 50 mV from the operating-point bench
@@ -460,24 +470,24 @@ start-up with its start time and the kick's current in operation, each at 0 and 
 
 `make points` runs the benches at points that the corners don't cover, listed in
 `benches/tia/points.toml`. With the wiring allowances hung on the schematic as capacitors, the
-Pt-black phase margin of rf100k is 69.2 deg or more at the three corners, and 63.4 deg or more
-with the cmim at cap_bcs. For rf47k the figures are 63.2 and 58.4 deg. That is 7 to 8.5 deg less
+Pt-black phase margin of rf100k is 69.1 deg or more at the three corners, and 63.3 deg or more
+with the cmim at cap_bcs. For rf47k the figures are 62.8 and 58.1 deg. That is 7 to 9 deg less
 than with the first sizing (76.0 and 70.5 deg for rf100k, 71.4 and 66.9 deg for rf47k). On rf47k
 the sizing's phase-margin target at cap_bcs, res_bcs, 60 C and 3.0 V binds, and on rf100k the
 gold bandwidth at cap_wcs, res_wcs, 60 C and 3.0 V does.
 
 | run | rf100k Pt-black / gold | rf47k Pt-black / gold |
 |---|---|---|
-| phase margin with allowances, tt (deg) | 71.8 / 96.2 | 65.8 / 89.5 |
-| the same, ss_rbcs | 69.2 / 95.8 | 63.2 / 88.7 |
-| the same, ff_rwcs | 74.2 / 96.3 | 68.2 / 90.0 |
-| with allowances and cap_bcs, tt | 66.1 / 93.8 | 61.0 / 87.5 |
-| the same, ss_rbcs | 63.4 / 93.1 | 58.4 / 86.5 |
-| the same, ff_rwcs | 68.5 / 94.2 | 63.4 / 88.2 |
-| cap_bcs without allowances, tt | 76.0 / 95.3 | 71.2 / 89.2 |
-| the same, ss_rbcs | 73.4 / 94.9 | 68.6 / 88.4 |
-| the same, ff_rwcs | 78.4 / 95.5 | 73.6 / 89.7 |
-| bandwidth at mos_ss, res_wcs, cap_wcs, 60 C, 3.0 V (MHz) | 4.20 / 1.099 | 5.43 / 1.193 |
+| phase margin with allowances, tt (deg) | 71.7 / 95.6 | 65.4 / 88.9 |
+| the same, ss_rbcs | 69.1 / 95.3 | 62.8 / 88.1 |
+| the same, ff_rwcs | 74.0 / 95.6 | 67.8 / 89.3 |
+| with allowances and cap_bcs, tt | 65.9 / 93.2 | 60.6 / 86.9 |
+| the same, ss_rbcs | 63.3 / 92.5 | 58.1 / 85.9 |
+| the same, ff_rwcs | 68.3 / 93.5 | 63.0 / 87.6 |
+| cap_bcs without allowances, tt | 75.8 / 94.7 | 70.8 / 88.6 |
+| the same, ss_rbcs | 73.2 / 94.3 | 68.2 / 87.8 |
+| the same, ff_rwcs | 78.1 / 94.8 | 73.1 / 89.1 |
+| bandwidth at mos_ss, res_wcs, cap_wcs, 60 C, 3.0 V (MHz) | 4.18 / 1.092 | 5.35 / 1.185 |
 
 `make points` also runs the loop bench at tt without allowances, and a test holds that run to
 the phase margins of `signoff sim` at tt within 0.01 deg.
@@ -501,7 +511,7 @@ On rf100k all 25 pairs pass, the widest being the Pt-black phase margin (8.19 de
 Pt-black systematic offset (a ratio of 1.14). On rf47k the gold phase margin fails. The model
 gives 103.7 deg against 88.9 deg on the bench with the allowances (14.8 deg), and the pair stands
 in `signoff/pending`. The figures below are from `make compare-chips` after the row cells were
-drawn. Against the bare bench the Pt-black margin of rf100k read 81.6 deg, so a
+drawn. Against the bare bench the Pt-black margin of rf100k reads 81.4 deg, so a
 prediction 20 deg too high would have passed the old comparison.
 
 | figure | rf100k predicted | rf100k simulated or drawn | rf47k predicted | rf47k simulated or drawn |
@@ -522,17 +532,17 @@ prediction 20 deg too high would have passed the old comparison.
   for blocking rows.
 - The phase-margin model reads above the loop bench, on rf47k by more than the targets carry. The
   sizing's whole margin covers it, and with the wiring allowances and cap_bcs the least Pt-black
-  margin is 58.4 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances. The
+  margin is 58.1 deg (rf47k, ss_rbcs), so the layout has little room beyond its allowances. The
   gold margin of rf47k reads 14.8 deg above its bench at tt, past the comparison's 11 deg, a
   listed miss of `make compare`.
-- The model reads the gold bandwidth at cap_wcs about 2 % above the ac bench (1.126 against 1.099
+- The model reads the gold bandwidth at cap_wcs about 3 % above the ac bench (1.126 against 1.092
   MHz at mos_ss, res_wcs, 60 C, 3.0 V on rf100k), which its 12 % target covers.
 - The sizing holds the bandwidth at cap_wcs and the phase margin at cap_bcs at one point of the
   range each, chosen from the crossings run, because their sweeps cost more than the rest. The
   crossings run checks every vertex, outside CI.
 - The sizing reads tables of mos tt, ss and ff. The mixed corners sf and fs are simulated by the
-  crossings run only (the supply peaks at mos_sf, 0.1 uA above mos_ss, and the least Pt-black
-  phase margin of rf47k lies at mos_sf too).
+  crossings run only (the supply peaks at mos_sf, 0.01 uA above mos_ss on rf100k and 0.03 uA on
+  rf47k, and the least Pt-black phase margin of rf47k lies at mos_sf too, at 0 C).
 - The search for a row that blocks takes one kind of row at a time. Where two kinds block
   together, or where the search's end point misses the row that really blocks, the tool stops
   and names the row, and a chip team must read the trade-off themselves.
