@@ -420,6 +420,8 @@ def report(chip, sizes, bench, sums, designs, unreachable, held, results, comman
         "",
         "A width moves by one step on each finger, so a device of ng fingers moves by ng steps and the pair, "
         "whose width is both sides, by twice its fingers. A capacitor's side moves its width and length together. "
+        "A resistor's length is that of one of its segments, so Rz and the Rf array move by one step on each "
+        "segment. "
         "The lengths that move are those the optimiser picks; the other lengths, Rz's width and the width of the "
         "Rf segments are constants of the sizing, which a sizing run can't move. "
         "Only the drawn sizes move: the capacitance and resistance that the sizing output records beside them "

@@ -405,11 +405,11 @@ dB of PSRR and 16 to 19 deg of Pt-black margin, and the benches see both.
 
 ### Start-up over one-step moves
 
-On rf47k the start-up bench stopped at ff_rbcs, 0 C and 3.0 V with `Timestep too small ...
-trouble with node "vin_ref"` when the second stage was drawn at 14.21 um, and ran to 82.1 us
-at 14.215 um. The node belongs to the bench's reference copy, the TIA that gives the operating
-current and output before the transient. The transient starts from `uic` with every node at 0
-V, and that copy's supply stood at its full value from t = 0, so the copy took a supply step
+On rf47k, on the sizing before the row cells drew the matched devices as units, the start-up
+bench stopped at ff_rbcs, 0 C and 3.0 V with `Timestep too small ... trouble with node
+"vin_ref"` when the second stage was drawn at 14.21 um, and ran to 82.1 us at 14.215 um. The
+node belongs to the bench's reference copy, the TIA that gives the operating current and output
+before the transient. The transient starts from `uic` with every node at 0 V, and that copy's supply stood at its full value from t = 0, so the copy took a supply step
 from 0 V that the ramped copy never sees (the log warns that its Rf segment passes rppd's vmax
 just before). The circuit under test was never at fault. The reference copy now has sources of
 its own, which the control block sets to 0 before the transient, so it rests at 0 V
@@ -417,22 +417,31 @@ throughout. The same netlist then starts at 82.3 us, and a pytest test keeps it
 (`tests/cases/startup/rf47k-second-14.21.spice`) and must read both figures at that point.
 
 `make steps` moves every sized quantity by one 5 nm grid step per finger, up and, separately,
-down (35 variants a chip), and runs the start-up bench at the 16 points of its rows on each and
-on the clean design. It writes `doc/steps.md` and `doc/steps-rf47k.md`. The runs below were made
-on the sizing before the row cells drew the matched devices as units, and we have not run it on
-the current one.
+down, and runs the start-up bench at the 16 points of its rows on each variant and on the clean
+design. Each unit of a matched device moves by one step on each of its fingers, and Rz by one
+step on each of its segments. It writes `doc/steps.md` and `doc/steps-rf47k.md`. The runs below
+are on the current sizing, made by `PDK=ihp-sg13g2 make steps STEPS_WORKERS=3` in 9.2 minutes
+and by the same with `CHIP=rf47k` in 10.1 minutes of wall time, on 3 workers each.
 
 | chip | runs | without a value | not started or past 100 us | latest start |
 |---|---|---|---|---|
-| rf47k, bench before the mend, second stage at 14.215 um | 576 | 2 | 0 | |
-| rf47k | 576 | 0 | 0 | 85.8 us, start_kick one step narrower, ss_rbcs, 0 C, 3.0 V |
-| rf100k | 576 | 0 | 0 | 84.5 us, start_kick one step narrower, ss_rbcs, 0 C, 3.0 V |
+| rf100k | 576 | 0 | 0 | 84.38 us, pair length one step shorter, ss_rbcs, 0 C, 3.0 V |
+| rf47k | 576 | 0 | 0 | 85.64 us, start_pull one step wider, ss_rbcs, 0 C, 3.0 V |
 
-The two runs without a value under the old bench were the same stop at ff_rbcs, 0 C, 3.0 V, on
-the mirror one step narrower and on the second stage one step narrower. 24 of the 36 designs
-of that first run had the old bench and 12 the mended one, and the target refuses to write a
-document from runs of two benches, so that run left none. The two later runs took 8.8 and 8.0
-minutes on 3 workers.
+On both chips start_pull one step narrower is not drawn, since its finger of 0.295 um would lie
+under the least 0.3 um that the sizing draws, so each run covers 35 variants and the clean
+design. Every design starts latest at ss_rbcs, 0 C, 3.0 V, within 0.05 us of the clean design.
+In the operating point before the transient, ngspice warns of a singular matrix at a node of the
+reference copy in 9 runs of rf100k and 10 of rf47k, and that an Rf or Rz segment of that copy
+passes rppd's vmax in 1 and 4 runs. Every one of those runs reached its operating point by gmin
+stepping, as all runs do, and gave its figures.
+
+On the sizing before, the first run on rf47k still had the bench before the mend and gave two
+runs without a value, the same stop at ff_rbcs, 0 C, 3.0 V, on the mirror one step narrower and
+on the second stage one step narrower. 24 of its 36 designs had the old bench and 12 the mended
+one, and the target refuses to write a document from runs of two benches, so that run left none.
+The later runs on that sizing gave a value in all 576 runs of each chip, with the latest start
+at 84.5 us on rf100k and 85.8 us on rf47k.
 
 ### Over the operating range
 
