@@ -380,28 +380,34 @@ that sizing, 0.767 and 0.814 pA/rtHz. The pair's well tied to its tail, reviewed
 A random draw at review scaled one sized quantity of rf100k at a time and left four variants
 that no binding row told from the clean design. `make draws` builds those four again from the
 current sizing and runs every bench at the four corners on each. The figures below are from its
-run on the sizing before the row cells drew the matched devices as units (465 s on 4 cores).
+run on today's sizing, with the matched devices drawn as units. The target takes no core count,
+so we ran its `mictra draws` command with `--cores 3` (309 s).
 
 | variant | what moves | verdict |
 |---|---|---|
-| start_sense L at a quarter (0.25 um) | start at 361 us at ss_rbcs, 0 C, 3.0 V, against 84 us | was blind, caught by `start_time` |
-| start_sense L at twice | nothing beyond 0.1 % | benign |
-| pair W at twice | Pt-black phase margin 63.0 deg, PSRR 41.9 / 48.6 dB | no gating row, but both PSRR stretch rows missed |
-| pair W at four times | Pt-black phase margin 44.5 deg at ss_rbcs | caught by `pm_pt` |
+| start_sense L at a quarter (0.25 um) | start at 248.5 us at ss_rbcs, 0 C, 3.0 V, against 84.4 us, and past 100 us at 6 of the 16 points, all at 0 C | start-up row blind, caught by `start_time` |
+| start_sense L at twice | every row within 0.1 % but the kick's current in operation, which stays near 6e-13 % of the unit branch | benign |
+| pair W at twice | Pt-black phase margin 78.9 to 62.7 deg at ss_rbcs, PSRR 47.6 to 41.9 dB (Pt-black) and 54.0 to 48.5 dB (gold) at ff_rbcs | no gating row, but the gold PSRR stretch row is missed as well as the Pt-black one |
+| pair W at four times | Pt-black phase margin 44.2 deg at ss_rbcs, PSRR 36.0 / 42.8 dB | caught by `pm_pt` |
 
-The short sense device's threshold is about 0.3 V lower, so it pulls the kick off once nbias
-passes about 0.25 V, before the loop can hold itself. At 0 C the loop then creeps up on
-sub-threshold currents. It still reaches its operating point, so the start-up row alone passed,
-and its quarter-length device lies under the kit's least length, which only the layout's DRC
-would see. The start-up bench now prints the time until the supply current first reaches 95 %
-of its operating value, and the row `start_time` of our own holds it to the 100 us ramp. A
-working kick has the loop running at 2.4 to 2.7 V of supply, before the ramp ends. The
+The short sense device has a lower threshold, so it pulls the kick's gate low while nbias is
+still far below its operating value. The loop can't hold itself at that point, and at 0 C it then
+creeps up on sub-threshold currents. It
+still reaches its operating point in all 16 runs, so the start-up row alone passes, and its
+quarter-length device lies under the kit's least length of 0.45 um, which only the layout's DRC
+would see. The start-up bench prints the time until the supply current first reaches 95 % of its
+operating value, and the row `start_time` of our own holds it to the 100 us ramp. A working kick
+has the loop running at 2.37 to 2.66 V of supply in the clean run (its start times on the
+100 us ramp to 3.0 and 3.6 V), before the ramp ends. The
 operating-point bench also prints the kick's current in operation, held by `kick_off` to 1 % of
 the unit branch, because a kick left conducting moves every mirror.
 
 The wider pair raises the gate capacitance on vin, which takes phase margin, and its n-well at
-vdd couples the supply into first_b, which takes PSRR. Each doubling of the width costs about 6
-dB of PSRR and 16 to 19 deg of Pt-black margin, and the benches see both.
+vdd couples the supply into vin through the gate-to-well capacitance (Supply rejection), which
+takes PSRR. Each doubling of the width costs 5.5 to 5.9 dB of PSRR and 16 to 19 deg of Pt-black
+margin. Noise and offset improve with the width, and the pair cell drawn from the sizes of the
+twice and four times variants covers 4040 and 7283 um2 (`layout/tia_pair.py` on each variant's
+sizes), which the area stretch row can judge only once the block is laid out.
 
 ### Start-up over one-step moves
 
