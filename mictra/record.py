@@ -46,7 +46,8 @@ def _lookup(data, dotted):
     return node
 
 
-def _check_field(data, dotted, kind, least, greatest):
+def field(data, dotted, kind, least=None, greatest=None):
+    """One field of a spec file or sizing output, checked for presence, type and range."""
     value = _lookup(data, dotted)
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
@@ -61,11 +62,6 @@ def _check_field(data, dotted, kind, least, greatest):
     return value
 
 
-def field(data, dotted, kind, least=None, greatest=None):
-    """One field of a spec file or sizing output, checked for presence, type and range."""
-    return _check_field(data, dotted, kind, least, greatest)
-
-
 def on_grid(value_um):
     return abs(value_um / GRID_UM - round(value_um / GRID_UM)) < 1e-6
 
@@ -74,7 +70,7 @@ def check(data):
     """Return the record as a flat dict of checked fields with derived sizes added."""
     if not isinstance(data, dict):
         raise RecordError("spec file holds no table")
-    record = {dotted: _check_field(data, dotted, *rule) for dotted, rule in FIELDS.items()}
+    record = {dotted: field(data, dotted, *rule) for dotted, rule in FIELDS.items()}
 
     if record["kit"] != KIT:
         raise RecordError(f"field 'kit' = '{record['kit']}': only {KIT} is supported")
@@ -161,7 +157,6 @@ def _count(part, key, where):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise RecordError(f"{where}: {key} must be a whole number of at least 1, not {value!r}")
     return value
-
 
 
 def locked_rows(path=LIMITS):

@@ -36,6 +36,10 @@ RZ_WIDTH_UM = 1.0
 WIRING_F = 200e-15
 DIGITS = 5
 
+# the matched pairs of the rows are drawn as two units a side
+MIRROR_UNITS = 2
+BIAS_PMOS_UNITS = 2
+
 # binding corners: MOS table, resistor corner
 CORNERS = {"tt": ("tt", "res_typ"), "ss_rbcs": ("ss", "res_bcs"), "ff_rwcs": ("ff", "res_wcs")}
 LOADS = ("pt", "au")
@@ -52,10 +56,6 @@ RANGE_VDDS = (3.0, 3.6)
 
 # bias branch
 BIAS_K = 8
-
-# the matched pairs of the rows are drawn as two units a side, interleaved
-MIRROR_UNITS = 2
-BIAS_PMOS_UNITS = 2
 BIAS_TARGET_A = 2e-6
 BIAS_NMOS_LENGTH_UM = 2.0
 BIAS_NMOS_GMID = 20.0

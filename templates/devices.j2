@@ -8,9 +8,6 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ device.model }} w={{ (device.w_um
 {% macro dummy(name, tie, body, device) -%}
 X{{ name }} {{ tie }} {{ tie }} {{ tie }} {{ body }} {{ device.model }} w={{ (device.w_um / device.ng) | number }}u l={{ device.l_um | number }}u ng=1 m=1
 {%- endmacro %}
-{% macro rppd(name, a, b, resistor) -%}
-X{{ name }} {{ a }} {{ b }} vss rppd w={{ resistor.w_um | number }}u l={{ resistor.l_um | number }}u b=0 m=1
-{%- endmacro %}
 {% macro cmim(name, top, bottom, capacitor) -%}
 X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ capacitor.w_um | number }}u l={{ capacitor.l_um | number }}u m=1
 {%- endmacro %}

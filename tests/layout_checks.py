@@ -384,3 +384,20 @@ def overlap(first, second):
     dx = min(first[2], second[2]) - max(first[0], second[0])
     dy = min(first[3], second[3]) - max(first[1], second[1])
     return dx > 0 and dy > 0
+
+
+def groups(items, linked):
+    """The group of each item, where linked(first, second) joins two items into one group."""
+    parent = list(range(len(items)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i in range(len(items)):
+        for j in range(i + 1, len(items)):
+            if linked(items[i], items[j]):
+                parent[root(i)] = root(j)
+    return [root(index) for index in range(len(items))]

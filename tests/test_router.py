@@ -15,7 +15,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 
 import router  # noqa: E402
-from layout_checks import joined, overlap, too_close  # noqa: E402
+from layout_checks import groups, joined, overlap, too_close  # noqa: E402
 from router import (  # noqa: E402
     Row, RoutingError, KitRulesError, channel_spans, constrained_left_edge, free_lanes, left_edge,
     load_rules, route_channel, route_stack, via_stack)
@@ -101,24 +101,15 @@ def problems(shapes):
     nets = defaultdict(list)
     for layer, net, *box in shapes:
         nets[net].append((layer, tuple(box)))
+    def linked(first, second):
+        (layer, box), (other, other_box) = first, second
+        same = layer == other and joined(box, other_box)
+        stacked = (layer in CUT and other in (lower[layer], upper[layer])
+                   or other in CUT and layer in (lower[other], upper[other])) and overlap(box, other_box)
+        return same or stacked
+
     for net, items in nets.items():
-        parent = list(range(len(items)))
-
-        def root(index):
-            while parent[index] != index:
-                parent[index] = parent[parent[index]]
-                index = parent[index]
-            return index
-
-        for i, (layer, box) in enumerate(items):
-            for j in range(i + 1, len(items)):
-                other, second = items[j]
-                same = layer == other and joined(box, second)
-                stacked = (layer in CUT and other in (lower[layer], upper[layer])
-                           or other in CUT and layer in (lower[other], upper[other])) and overlap(box, second)
-                if same or stacked:
-                    parent[root(i)] = root(j)
-        pieces = {root(index) for index in range(len(items))}
+        pieces = set(groups(items, linked))
         if len(pieces) != 1:
             found.append(f"net {net} is in {len(pieces)} pieces")
     return found

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import router  # noqa: E402
 import rows  # noqa: E402
-from layout_checks import joined, too_close  # noqa: E402
+from layout_checks import groups, joined, too_close  # noqa: E402
 from rows import RowCell, RowReadError, instance_nets, placed, read_row, renamed  # noqa: E402
 from router import RULES, Row, route_stack  # noqa: E402
 
@@ -170,29 +170,21 @@ def pieces(cells, stack):
     routed, _ = stack
     items = [(layer, net, tuple(box), None) for layer, net, *box in routed.shapes]
     items += [("Metal3", net, box, row) for row, net, box in row_metal3(cells, stack) if net]
-    parent = list(range(len(items)))
 
-    def root(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
+    def linked(first, second):
+        (layer, net, box, row), (other_layer, other, second_box, other_row) = first, second
+        if other != net:
+            return False
+        same_row = row is not None and row == other_row
+        same_layer = layer == other_layer and joined(box, second_box)
+        via = ("Via2" in (layer, other_layer) and layer != other_layer
+               and min(box[2], second_box[2]) > max(box[0], second_box[0])
+               and min(box[3], second_box[3]) > max(box[1], second_box[1]))
+        return same_row or same_layer or via
 
-    for i, (layer, net, box, row) in enumerate(items):
-        for j in range(i + 1, len(items)):
-            other_layer, other, second, other_row = items[j]
-            if other != net:
-                continue
-            same_row = row is not None and row == other_row
-            same_layer = layer == other_layer and joined(box, second)
-            via = ("Via2" in (layer, other_layer) and layer != other_layer
-                   and min(box[2], second[2]) > max(box[0], second[0])
-                   and min(box[3], second[3]) > max(box[1], second[1]))
-            if same_row or same_layer or via:
-                parent[root(i)] = root(j)
     found = defaultdict(set)
-    for index, (_, net, _, _) in enumerate(items):
-        found[net].add(root(index))
+    for (_, net, _, _), group in zip(items, groups(items, linked)):
+        found[net].add(group)
     return {net: len(roots) for net, roots in found.items()}
 
 
